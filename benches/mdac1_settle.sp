@@ -62,9 +62,9 @@ xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(xstage.xmdac1.xarray.xp)
+save v(o1p) v(o1n) v(xstage.xmdac1.xcore.xarray.xp)
 tran 0.2n 330n
-meas tran dac_at when v(xstage.xmdac1.xarray.xp)=0.6 rise=1 td=240n
+meas tran dac_at when v(xstage.xmdac1.xcore.xarray.xp)=0.6 rise=1 td=240n
 let residue = v(o1p) - v(o1n)
 let early_at = dac_at + 20n
 meas tran early find residue at=$&early_at
@@ -74,7 +74,7 @@ set early_value = "$&early"
 alterparam period = 400n
 reset
 tran 0.2n 1200n
-meas tran dac_slow when v(xstage.xmdac1.xarray.xp)=0.6 rise=1 td=950n
+meas tran dac_slow when v(xstage.xmdac1.xcore.xarray.xp)=0.6 rise=1 td=950n
 let residue = v(o1p) - v(o1n)
 let late_at = dac_slow + 150n
 meas tran late find residue at=$&late_at
