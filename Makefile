@@ -30,8 +30,7 @@ arrays:
 # Converter at the typical corner
 # ------------------------------------------------------------------------------
 sim: setup rtl
-	$(SIGNOFF) sim signoff/adc.toml adc_ramp --corner tt -j 4
-	@cat build/signoff/adc.sim.adc_ramp/spec/adc_ramp/tt/command.log
+	$(PYTHON) tools/sim.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

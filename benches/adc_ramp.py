@@ -2,7 +2,7 @@
 # ==============================================================================
 # adc_ramp.py    32-code ramp of the whole converter on transistors
 # ==============================================================================
-"""Eight decks convert four codes each, side by side. The DC operating point
+"""Two decks convert sixteen codes each, side by side. The DC operating point
 of the whole converter does not converge (latches and capacitor-only nodes),
 so each deck starts from a 20 ns supply ramp and converts three warm-up codes
 before the judged ones. Codes are read in the middle of each DOUT hold.
@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from vetra import bench, codes, converter  # noqa: E402
 
-SEGMENTS    = 8
-PER_SEGMENT = 4
+SEGMENTS    = 2
+PER_SEGMENT = 16
 WARM_UP     = 3             # conversions before the first judged one
 RAMP        = 20e-9
 LOGIC_POWER = 0.05          # mW, the correction logic's budget until the flow estimates it

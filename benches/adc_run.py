@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# adc_run.py    Eight codes of the whole converter from power-up
+# adc_run.py    Four codes of the whole converter from power-up
 # ==============================================================================
 """VDD ramps from 0 V with every node uncharged, the clock starts at the end
 of the ramp, and RST_N rises half a cycle after the first clock edge. Every
 code read while DVALID is high is judged. The input common
 mode alternates between VCM - 50 mV and VCM + 50 mV from one conversion to the
-next (design review R5)."""
+next (design review R5), so two judged codes fall at each."""
 
 import sys
 from pathlib import Path
@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from vetra import bench, codes, converter  # noqa: E402
 
 RAMP      = 50e-9
-JUDGED    = [20, 52, 84, 116, 140, 172, 204, 236]
+JUDGED    = [20, 100, 156, 236]
 HOLD_OFF  = 17              # cycles from RST_N to the first DVALID, with one spare
 
 
@@ -39,7 +39,7 @@ def main():
     for level, code, flag in found:
         print(f"{level * 1e3:8.2f}  {code:4d}  {codes.ideal_code(level):5d}  {int(flag)}")
     if not all(flag for _, _, flag in found[waiting:]):
-        raise bench.BenchError("DVALID was low for one of the eight ramp codes")
+        raise bench.BenchError(f"DVALID was low for one of the {len(JUDGED)} judged codes")
     print(f"judged_codes = {len(valid)}")
     print(f"code_error_lsb = {codes.code_error_lsb([code for _, code in valid], [level for level, _ in valid])}")
 

@@ -18,6 +18,13 @@ xcp     topp botp cap_cmim w=4.4u l=4.4u                 $ 30 fF, 2.5 times the 
 xcn     topn botn cap_cmim w=4.4u l=4.4u
 xtrackp vinp botp pe peb vdd vss tgate wn=1u wp=4u       $ 3 ns at ss_cold mid-rail
 xtrackn vinn botn pe peb vdd vss tgate wn=1u wp=4u
+* Half-size dummies on the held plates take back the channel charge that the
+* track switches leave there. Without them the held difference grew by about
+* half the input at the latch (tt), which pulled both thresholds towards zero.
+xdumpn  botp peb botp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdumpp  botp pe  botp vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdumnn  botn peb botn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdumnp  botn pe  botn vdd sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xthp    thp  botp pr prb vdd vss tgate wn=0.5u wp=2u     $ whole amplify phase to settle
 xthn    thn  botn pr prb vdd vss tgate wn=0.5u wp=2u
 xresetp vcm  topp pr prb vdd vss tgate wn=0.5u wp=2u
