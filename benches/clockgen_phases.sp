@@ -49,7 +49,9 @@ xload55 p1c p1bc p1ec p1ebc p2c p2bc p2ec p2ebc l1c l2c clockload
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-.tran 10p 230n uic
+* The 10 ps print step would also cap the time step. A 50 ps cap gives the
+* same intervals within 2 ps at ss_cold and runs five times faster.
+.tran 10p 230n 0 50p uic
 
 * 45 % duty, second period from 110 ns
 .meas tran p1rise45  when v(p1a)=half  rise=1 td=105n

@@ -2,17 +2,16 @@ subadc_threshold: sub-ADC thresholds at input common modes of VCM - 50 mV and VC
 * ==============================================================================
 * subadc_threshold.sp    Sub-ADC thresholds at both input common modes
 * ==============================================================================
-* The stage-1 sub-ADC runs on the clock generator's phases and the ladder's
-* taps. The differential input ramps slowly through each threshold, 8 mV a
-* conversion over +-64 mV, in four windows: the high and the low threshold at
-* VCM - 50 mV, then both at VCM + 50 mV. Each threshold is the midpoint of the
-* last input sampled on one side and the first sampled on the other.
+* Two stage-1 sub-ADCs run on the clock generator's phases and share the
+* ladder's taps. The input of one ramps slowly through the high threshold, the
+* input of the other through the low one, 8 mV a conversion over +-64 mV, in
+* two windows: VCM - 50 mV, then VCM + 50 mV. Each threshold is the midpoint
+* of the last input sampled on one side and the first sampled on the other.
 
 .include ../spice/gates.spice
 .include ../spice/subadc.spice
 
 .param vsup   = {vdd}
-.param half   = {vdd/2}
 .param period = 100n
 .param first  = 2n
 .param window = {17*period}
@@ -22,6 +21,9 @@ subadc_threshold: sub-ADC thresholds at input common modes of VCM - 50 mV and VC
 .param ideal  = 125m
 .param cmlow  = {vcm - 50m}
 .param cmhigh = {vcm + 50m}
+.param high0  = {ideal - side}
+.param low0   = {-ideal - side}
+.param rise   = {slope*ramp}
 
 * ------------------------------------------------------------------------------
 * Supply, references and clock
@@ -46,78 +48,73 @@ xclock   vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 clockgen
 xladder  0 vrefp vrefn t2 t3 t4 t5 t6 ladder
 
 * ------------------------------------------------------------------------------
-* Input, four ramp windows, each held one conversion before it ramps
+* Inputs, each window held one conversion before it ramps
 * ------------------------------------------------------------------------------
-.param a0 = {ideal - side}
-.param a1 = {-ideal - side}
-vinp_src vinp_board 0 pwl(
-+ 0                       {cmlow  + a0/2}
-+ {first + period}         {cmlow  + a0/2}   {first + window}          {cmlow  + (a0 + slope*ramp)/2}
-+ {first + window + 0.2n} {cmlow  + a1/2}
-+ {first + window + period}   {cmlow  + a1/2}   {first + 2*window}  {cmlow  + (a1 + slope*ramp)/2}
-+ {first + 2*window + 0.2n} {cmhigh + a0/2}
-+ {first + 2*window + period} {cmhigh + a0/2} {first + 3*window}  {cmhigh + (a0 + slope*ramp)/2}
-+ {first + 3*window + 0.2n} {cmhigh + a1/2}
-+ {first + 3*window + period} {cmhigh + a1/2} {first + 4*window}  {cmhigh + (a1 + slope*ramp)/2})
-vinn_src vinn_board 0 pwl(
-+ 0                       {cmlow  - a0/2}
-+ {first + period}         {cmlow  - a0/2}   {first + window}          {cmlow  - (a0 + slope*ramp)/2}
-+ {first + window + 0.2n} {cmlow  - a1/2}
-+ {first + window + period}   {cmlow  - a1/2}   {first + 2*window}  {cmlow  - (a1 + slope*ramp)/2}
-+ {first + 2*window + 0.2n} {cmhigh - a0/2}
-+ {first + 2*window + period} {cmhigh - a0/2} {first + 3*window}  {cmhigh - (a0 + slope*ramp)/2}
-+ {first + 3*window + 0.2n} {cmhigh - a1/2}
-+ {first + 3*window + period} {cmhigh - a1/2} {first + 4*window}  {cmhigh - (a1 + slope*ramp)/2})
-rinp     vinp_board vinp 100
-rinn     vinn_board vinn 100
-
+.subckt ramp_input inp inn common=0 start=0 rise=0 window=0 period=0 first=0 cmlow=0 cmhigh=0
+vinp_src inp_board 0 pwl(
++ 0                             {cmlow  + start/2}
++ {first + period}              {cmlow  + start/2}  {first + window}   {cmlow  + (start + rise)/2}
++ {first + window + 0.2n}       {cmhigh + start/2}
++ {first + window + period}     {cmhigh + start/2}  {first + 2*window} {cmhigh + (start + rise)/2})
+vinn_src inn_board 0 pwl(
++ 0                             {cmlow  - start/2}
++ {first + period}              {cmlow  - start/2}  {first + window}   {cmlow  - (start + rise)/2}
++ {first + window + 0.2n}       {cmhigh - start/2}
++ {first + window + period}     {cmhigh - start/2}  {first + 2*window} {cmhigh - (start + rise)/2})
+rinp     inp_board inp 100
+rinn     inn_board inn 100
 * stage-1 sampling network seen from the input, 0.44 pF a side
-xcsp     vinp 0 cap_cmim w=17u l=17u
-xcsn     vinn 0 cap_cmim w=17u l=17u
+xcsp     inp 0 cap_cmim w=17u l=17u
+xcsn     inn 0 cap_cmim w=17u l=17u
+.ends ramp_input
+
+xinhigh  vinph vinnh ramp_input start={high0} rise={rise} window={window} period={period}
++ first={first} cmlow={cmlow} cmhigh={cmhigh}
+xinlow   vinpl vinnl ramp_input start={low0} rise={rise} window={window} period={period}
++ first={first} cmlow={cmlow} cmhigh={cmhigh}
 
 * ------------------------------------------------------------------------------
-* Device under test, loaded by the decoder's gates and wiring
+* Devices under test, loaded by the decoder's gates and wiring
 * ------------------------------------------------------------------------------
-xdut     vdd 0 vinp vinn vcm t3 t5 p1e p1eb p2 p2b l1 hi lo rdy subadc
-xchi     hi  0 cparasitic c=10f
-xclo     lo  0 cparasitic c=10f
-xcrdy    rdy 0 cparasitic c=10f
+xduthigh vdd 0 vinph vinnh vcm t3 t5 p1e p1eb p2 p2b l1 hih loh rdyh subadc
+xdutlow  vdd 0 vinpl vinnl vcm t3 t5 p1e p1eb p2 p2b l1 hil lol rdyl subadc
+xchih    hih  0 cparasitic c=10f
+xcloh    loh  0 cparasitic c=10f
+xcrdyh   rdyh 0 cparasitic c=10f
+xchil    hil  0 cparasitic c=10f
+xclol    lol  0 cparasitic c=10f
+xcrdyl   rdyl 0 cparasitic c=10f
 
 .option reltol=1e-3
 
 .control
 set num_threads=1
-save v(vdd) v(vinp) v(vinn) v(hi) v(lo)
-tran 0.5n 6.802u 0 1n uic
+save v(vdd) v(vinph) v(vinnh) v(vinpl) v(vinnl) v(hih) v(lol)
+tran 0.5n 3.402u 0 1n uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-let vdiff = v(vinp) - v(vinn)
+let high_in = v(vinph) - v(vinnh)
+let low_in = v(vinpl) - v(vinnl)
 
 * each decision flips once in its window, after the held conversion
 let w = 0
-while w < 4
+while w < 2
   let start = 2n + w * 1.7u + 150n
-  if w % 2 = 0
-    meas tran flip when v(hi)=$&half rise=1 td=$&start
-  else
-    meas tran flip when v(lo)=$&half fall=1 td=$&start
-  end
-  let cycle = floor((flip - 2n - 50n) / 100n)
-  let sampled_at = 2n + cycle * 100n + 51n
-  let previous_at = sampled_at - 100n
-  meas tran after find vdiff at=$&sampled_at
-  meas tran before find vdiff at=$&previous_at
-  let threshold = 1000 * (after + before) / 2
+  meas tran flip_high when v(hih)=$&half rise=1 td=$&start
+  meas tran flip_low when v(lol)=$&half fall=1 td=$&start
+  let sampled_high = 2n + floor((flip_high - 52n) / 100n) * 100n + 51n
+  let sampled_low = 2n + floor((flip_low - 52n) / 100n) * 100n + 51n
+  let before_high = sampled_high - 100n
+  let before_low = sampled_low - 100n
+  meas tran high_after find high_in at=$&sampled_high
+  meas tran high_before find high_in at=$&before_high
+  meas tran low_after find low_in at=$&sampled_low
+  meas tran low_before find low_in at=$&before_low
   if w = 0
-    let thr_high_low_cm_mv = threshold
-  end
-  if w = 1
-    let thr_low_low_cm_mv = threshold
-  end
-  if w = 2
-    let thr_high_high_cm_mv = threshold
-  end
-  if w = 3
-    let thr_low_high_cm_mv = threshold
+    let thr_high_low_cm_mv = 500 * (high_after + high_before)
+    let thr_low_low_cm_mv = 500 * (low_after + low_before)
+  else
+    let thr_high_high_cm_mv = 500 * (high_after + high_before)
+    let thr_low_high_cm_mv = 500 * (low_after + low_before)
   end
   let w = w + 1
 end

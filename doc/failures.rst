@@ -93,6 +93,19 @@ switch, a 1 um top switch and a weak pull-down under the cascode reached
 low during the release delay, and mdac1_settle at tt rose to 3.48 %. The cell
 stays as it was, and the row stands in the pending list.
 
+A third attempt read the waveforms of bootstrap_stress at ff_hot. The worst
+pair, 1.63 V, is the clock against the bottom plate of the boost capacitor
+(xmstart). When the top plate joins the gate, the charge it shares drags the
+floating bottom plate to -0.31 V before the input device catches it, and the
+control node follows it to -0.25 V. Boost capacitors of 30 um and 40 um in
+place of 22 um did not help (1.64 V both), because the dip comes before the
+input device conducts, not from the ratio. Driving the cell from the clock
+generator's own p1 and p1b, which are one inverter apart, gave 1.58 V, and
+showed that the clock nets themselves pass the rails by 35 mV at ff_hot. At
+ff_hot the supply is 1.32 V, equal to the row's limit, so no cell driven by
+these clocks can meet the row there. The cell stays as it was, and the row
+stands in the pending list after its third recorded attempt.
+
 1.9 Comparator decision time at ss_cold
 ---------------------------------------
 
@@ -100,7 +113,22 @@ The StrongARM with its SR latch decides in 1.18 ns at ss_cold for 1 mV of
 overdrive (comparator_decide), against the 1.0 ns budget. About 0.6 ns is
 regeneration with both latch devices near threshold at 1.08 V and -40 C. The
 latch clock rises at least 0.8 ns before p2, so the DAC still connects within
-0.4 ns of the amplify phase. A double-tail latch is the next step.
+0.4 ns of the amplify phase.
+
+The second attempt split the 1.18 ns at ss_cold from the waveforms: 0.78 ns
+from the latch clock to the first reading inverter, and 0.37 ns through the SR
+latch and the two levels of the ready logic. Three changes were tried in
+comparator_decide at ss_cold, and none was kept.
+
+* Twice the input pairs (12 um), tail (16 um) and latch devices (4 um) gave
+  1.08 ns, with twice the input capacitance on the sampled thresholds.
+* A NAND latch fed straight from the core saved one gate but loaded the core
+  unevenly by the previous decision. The 1 mV sign test then failed.
+* A double-tail comparator with the same input devices took 1.49 to 1.56 ns,
+  because its first stage must pull its outputs below the NMOS threshold at
+  1.08 V before the latch starts.
+
+The comparator stays as it was, and the row stands in the pending list.
 
 1.10 DVALID never rose after power-up
 -------------------------------------
@@ -122,3 +150,20 @@ stopped with a timestep too small at node vdd, so mdac1_range gave no figure.
 The converter decks already start from a supply ramp with every node at
 0 V. The stage-1 benches are to do the same, with the warm-up checked against
 the gains read from an operating point.
+
+1.12 Sub-ADC thresholds pulled towards zero
+-------------------------------------------
+
+The sub-ADC threshold bench read thresholds of +-85 mV at VCM - 50 mV and
++-93 mV at VCM + 50 mV at tt, and +-77 mV and +-109 mV at ss_cold, against
++-125 mV. The waveforms showed the cause. When the early phase falls, the
+track switch leaves its channel charge on a bottom plate whose top plate
+floats, so the held difference grew by about half the input (99 mV became
+148 mV at tt). Half-size dummy switches on the held plates now take most of
+that charge back, and the thresholds read +-93 and +-101 mV at tt, +-85 and
++-117 mV at ss_cold. The rest depends on the input level and stays. Plain
+bottom-plate sampling would need the threshold switches to settle mid-rail
+within the non-overlap, which the transmission gates cannot do at ss_cold
+(section 1.1). The error stays inside the redundancy of +-125 mV, and the
+project's row holds it to half of that.
+
