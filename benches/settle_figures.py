@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# settle_figures.py    Stage-1 amplify-phase figures from mdac1_settle
+# ==============================================================================
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from vetra import bench, settling, spicedata  # noqa: E402
+
+COLUMNS = ["o1p", "o1n", "sump", "sumn", "p2", "dac"]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise bench.BenchError("not run by signoff: no SIGNOFF_DIR")
+    figures = settling.amplify_figures(spicedata.read_table(Path(folder) / "settle.txt", COLUMNS))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    bench.entry("mdac1_settle", main)
