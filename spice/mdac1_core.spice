@@ -30,15 +30,10 @@ xboot_fbn vdd vss loopn sfn gfn p2 p2b bootstrap wswitch=12u side=12u
 * ------------------------------------------------------------------------------
 * Array with its decision logic, and amplifier
 * ------------------------------------------------------------------------------
+* The amplifier holds itself reset whenever p2 is low, so it never runs open
+* loop in the non-overlap before the amplify phase.
 xarray vdd vss sap san sbp sbn sfp sfn gp gn sump sumn vrefp vrefn vcmi
 + trim4 trim3 trim2 trim1 trim0 test1 test0 p1e p2 hi lo rdy dh dl mdac1_array
-xota vdd vss sumn sump outp outn vcm ib p2 p2b p1 p1b cms cmc ota1
-
-* ------------------------------------------------------------------------------
-* Output reset
-* ------------------------------------------------------------------------------
-* The outputs are shorted while sampling. Left open, the amplifier rails with
-* its inputs at VCMI and must slew back across the whole range.
-xreset loopp loopn p1 p1b vdd vss tgate wn=4u wp=8u
+xota vdd vss sumn sump outp outn vcm vcmi ib p2 p2b p1 p1b cms cmc ota1
 
 .ends mdac1_core
