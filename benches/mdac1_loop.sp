@@ -2,25 +2,35 @@ mdac1_loop  loop gains of the stage-1 MDAC in its amplify configuration
 * ==============================================================================
 * mdac1_loop.sp    Stage-1 MDAC differential and common-mode loop gain
 * ==============================================================================
+* The cell stays in its amplify phase with the decision forced to D = 0. The
+* differential loop is broken between the amplifier outputs and the feedback
+* side, the common-mode loop between the CMFB sense and control nodes.
+* benches/loop_figures.py adds the two-pole settling estimate.
 
-.param supply = {vdd}
-.param common = {vcm}
 .param vcmi   = 0.30
 .param tclk   = 100n
-.param boost  = {supply + common}
-.param vcmfb  = {supply - 0.4}
-
-.include ../spice/gates.spice
+.param supply = {vdd}
 
 * ------------------------------------------------------------------------------
-* Supplies, references and bias
+* Supply, references and bias
 * ------------------------------------------------------------------------------
-vdd      vdd    0      {vdd}
-vrefp    vrefp  0      {vrefp}
-vrefn    vrefn  0      {vrefn}
-vcm      vcm    0      {vcm}
-vcmi     vcmi   0      {vcmi}
-iibias   vdd    ibias  dc 10u
+vsupply  vdd_board   0      {vdd}
+rsupply  vdd_board   vdd    0.5
+csupply  vdd         0      2n
+vrefp    vrefp_board 0      {vrefp}
+rrefp    vrefp_board vrefp  2
+crefp    vrefp       0      1n
+vrefn    vrefn_board 0      {vrefn}
+rrefn    vrefn_board vrefn  2
+crefn    vrefn       0      1n
+vcm      vcm_board   0      {vcm}
+rcm      vcm_board   vcm    10
+ccm      vcm         0      1n
+vcmi     vcmi_board  0      {vcmi}
+rcmi     vcmi_board  vcmi   10
+ccmi     vcmi        0      1n
+ibias    vdd         ibias  10u
+rbias    ibias       0      100meg
 xbias    vdd 0 ibias ib1 ib2 ib3 ib4 ib5 ib6 bias
 
 * Outputs for the OTAs that are not simulated are parked on the supply
@@ -31,43 +41,51 @@ vpark5   vdd    ib5    0
 vpark6   vdd    ib6    0
 
 * ------------------------------------------------------------------------------
-* Phases, 10 MHz, 100 ps edges, amplify (p2) first
+* Phases, 10 MHz, 100 ps edges through 50 ohm, amplify (p2) first
 * ------------------------------------------------------------------------------
 * The operating point and the AC runs take the sources at time zero, which is
-* the middle of the amplify phase with the DAC held at D = 0.
-vp2      p2     0      pulse({supply} 0 48n 100p 100p 50.9n {tclk})
-vp2b     p2b    0      pulse(0 {supply} 48n 100p 100p 50.9n {tclk})
-vp2e     p2e    0      pulse({supply} 0 47.5n 100p 100p 51.4n {tclk})
-vp1      p1     0      pulse(0 {supply} 49.5n 100p 100p 47.9n {tclk})
-vp1b     p1b    0      pulse({supply} 0 49.5n 100p 100p 47.9n {tclk})
-vp1e     p1e    0      pulse(0 {supply} 49.5n 100p 100p 47.4n {tclk})
-
-* Boosted gates, VCM + VDD while on, stand in for the bootstrap cell
-vgs1     gs1    0      pulse(0 {boost} 49.5n 100p 100p 47.4n {tclk})
-vga1     ga1    0      pulse({boost} 0 48n 100p 100p 50.9n {tclk})
-vgs2     gs2    0      pulse({boost} 0 47.5n 100p 100p 51.4n {tclk})
+* the middle of the amplify phase.
+vp2      p2_board    0      pulse({supply} 0 48n 100p 100p 50.9n {tclk})
+vp2b     p2b_board   0      pulse(0 {supply} 48n 100p 100p 50.9n {tclk})
+vp2e     p2e_board   0      pulse({supply} 0 47.5n 100p 100p 51.4n {tclk})
+vp1      p1_board    0      pulse(0 {supply} 49.5n 100p 100p 47.9n {tclk})
+vp1b     p1b_board   0      pulse({supply} 0 49.5n 100p 100p 47.9n {tclk})
+vp1e     p1e_board   0      pulse(0 {supply} 49.5n 100p 100p 47.4n {tclk})
+vp1eb    p1eb_board  0      pulse({supply} 0 49.5n 100p 100p 47.4n {tclk})
+rp2      p2_board    p2     50
+rp2b     p2b_board   p2b    50
+rp2e     p2e_board   p2e    50
+rp1      p1_board    p1     50
+rp1b     p1b_board   p1b    50
+rp1e     p1e_board   p1e    50
+rp1eb    p1eb_board  p1eb   50
 
 * ------------------------------------------------------------------------------
-* Stage 1, TRIM 10000, decision forced to D = 0
+* Input, trim word 10000 and test mode 10, which forces D = 0
 * ------------------------------------------------------------------------------
-vinp     vinp   0      {vcm}
-vinn     vinn   0      {vcm}
-vtrim4   trim4  0      {vdd}
+rinp     vcm         vinp   100
+rinn     vcm         vinn   100
+rtrim4   vdd         trim4  1k
+rtrim3   trim3       0      1k
+rtrim2   trim2       0      1k
+rtrim1   trim1       0      1k
+rtrim0   trim0       0      1k
+rtest1   vdd         test1  1k
+rtest0   test0       0      1k
+rhi      hi          0      1k
+rlo      lo          0      1k
+rrdy     rdy         0      1k
 
-xsinp    vinp   gs1    sap    0     sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xsinn    vinn   gs1    san    0     sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xsfbp    lp     ga1    sfp    0     sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xsfbn    ln     ga1    sfn    0     sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-
-xarray1  vdd 0 sap san sbp sbn sfp sfn gs1 gs1 sump sumn vrefp vrefn vcmi
-+ trim4 0 0 0 0 0 0 p1e p2 0 0 vdd dh1 dl1 mdac1_array
-xdut     vdd 0 sumn sump outp outn vcm ib1 p2 p2b p1 p1b cms cmc ota1
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xdut     vdd 0 vinp vinn outp outn lp ln cms cmc sump sumn gfp gfn
++        vrefp vrefn vcm vcmi ib1 trim4 trim3 trim2 trim1 trim0 test1 test0
++        p1 p1b p1e p1eb p2 p2b hi lo rdy dh dl mdac1_core
 
 * ------------------------------------------------------------------------------
 * Loop breaks, 0 V in every analysis but AC
 * ------------------------------------------------------------------------------
-* Differential break between the amplifier outputs and everything they drive,
-* common-mode break between the CMFB sense node and the controlled gates.
 vinjp    lp     outp   dc 0 ac 0
 vinjn    ln     outn   dc 0 ac 0 180
 iinjp    0      lp     dc 0 ac 0
@@ -76,12 +94,12 @@ vinjc    cmc    cms    dc 0 ac 0
 iinjc    0      cmc    dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Stage-2 load, sampling on p2
+* Stage-2 load, sampling on p2 through its bootstrapped switches
 * ------------------------------------------------------------------------------
-xsin2p   lp     gs2    sap2   0     sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsin2n   ln     gs2    san2   0     sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xarray2  vdd 0 sap2 san2 sbp2 sbn2 sfp2 sfn2 gs2 gs2 sump2 sumn2 vrefp vrefn vcmi
-+ p2e p1 0 0 0 mdac_array
+xboot2p  vdd 0 lp sap2 g2p p2 p2b bootstrap wswitch=4u side=11u
+xboot2n  vdd 0 ln san2 g2n p2 p2b bootstrap wswitch=4u side=11u
+xarray2  vdd 0 sap2 san2 sbp2 sbn2 sfp2 sfn2 g2p g2n sump2 sumn2 vrefp vrefn vcmi
++        p2e p1 0 0 0 mdac_array
 
 * Stage-2 sub-ADC inputs, two comparator gates and wiring
 xcsubp   lp     0      cap_cmim w=3.6u l=3.6u
@@ -91,103 +109,181 @@ xcsubn   ln     0      cap_cmim w=3.6u l=3.6u
 * Holds of the capacitor-only nodes, 1 Tohm each
 * ------------------------------------------------------------------------------
 * rshunt gives every node 1 Tohm to ground, which the middle nodes of the
-* series trim pairs need.
-.option rshunt = 1e12
+* series trim pairs need. The operating point at ss_cold once failed after
+* gmin and source stepping with the default iteration limits.
+.option rshunt = 1e12 itl1=500 itl6=200
 rhsp     sump   hsum   1e12
 rhsn     sumn   hsum   1e12
 vhsum    hsum   0      {vcmi}
+rhgp     gfp    hgatep 1e12
+rhgn     gfn    hgaten 1e12
+vhgatep  hgatep 0      {supply + vcm}
+vhgaten  hgaten 0      {supply + vcm}
+rhlp     g2p    hloadp 1e12
+rhln     g2n    hloadn 1e12
+vhloadp  hloadp 0      {supply + vcm}
+vhloadn  hloadn 0      {supply + vcm}
 rhcm     cms    hcm    1e12
-vhcm     hcm    0      {vcmfb}
-
-* Starting guesses, moved to the transient's voltages before the last point
-.param sum_guess = {vcmi}
-.param cms_guess = {vcmfb}
-.param out_guess = {common}
-.nodeset v(sump)={sum_guess} v(sumn)={sum_guess} v(cms)={cms_guess}
-.nodeset v(outp)={out_guess} v(outn)={out_guess}
+vhcm     hcm    0      {supply - 0.4}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(lp) v(ln) v(sump) v(sumn) v(cms) v(cmc) v(vcm) v(vcmi) v(hsum) v(hcm)
-+ i(vinjp) i(vinjn) i(vinjc)
+save v(xdut.xota.vcr) v(outp) v(outn) v(lp) v(ln) v(sump) v(sumn) v(gfp) v(gfn) v(g2p) v(g2n) v(cms) v(cmc)
++ v(vcm) v(hsum) v(hgatep) v(hgaten) v(hloadp) v(hloadn) v(hcm) i(vinjp) i(vinjn) i(vinjc)
 
-* Leakage of the open switches outweighs 1 Tohm. Each hold is therefore first
-* made stiffer, the leakage current at the wanted voltage is read across it,
-* and the source is then set to carry that current through 1 Tohm, so the
-* operating point lands on the wanted voltage.
+* Leakage of the open switches outweighs 1 Tohm. Each hold is therefore made
+* stiffer, the leakage current is read across it twice, the second time with
+* the node on the wanted voltage, and the source is then set to carry that
+* current through 1 Tohm, so the operating point lands on the wanted voltage.
+* The summing nodes share one hold, so they stay equal.
 
-* start: summing nodes at vcmi and outputs at vcm, control node by bisection
+* start: the CMFB control node on the reference that its refresh copies,
+* then two secant steps until the outputs sit at vcm
 alter rhsp = 1e6
 alter rhsn = 1e6
+alter rhgp = 1e6
+alter rhgn = 1e6
+alter rhlp = 1e6
+alter rhln = 1e6
 alter rhcm = 1e6
-set low = 0.2
-set high = 1.2
-repeat 14
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alter vhcm dc = $middle
-  op
-  if (v(outp) + v(outn)) / 2 > v(vcm)
-    set low = "$middle"
-  else
-    set high = "$middle"
-  end
-end
-let middle = ($low + $high) / 2
-set middle = "$&middle"
-alter vhcm dc = $middle
 op
-let leak_sum = (v(hsum) - (v(sump) + v(sumn)) / 2) / 1e6
-let leak_cms = (v(hcm) - v(cms)) / 1e6
-let hold_sum = (v(sump) + v(sumn)) / 2 + 1e12 * leak_sum
-let hold_cms = v(cms) + 1e12 * leak_cms
-set hold_sum = "$&hold_sum"
-set hold_cms = "$&hold_cms"
+let control = v(xdut.xota.vcr)
+set control = "$&control"
+alter vhcm dc = $control
+op
+let offset = (v(outp) + v(outn)) / 2 - v(vcm)
+set offset = "$&offset"
+let step = $control + 0.01
+set step = "$&step"
+alter vhcm dc = $step
+op
+repeat 2
+  let guess = (v(outp) + v(outn)) / 2 - v(vcm)
+  let guess = $step - guess * ($step - $control) / (guess - $offset)
+  let guess = max(min(guess, $step + 0.1), $step - 0.1)
+  let offset = (v(outp) + v(outn)) / 2 - v(vcm)
+  set offset = "$&offset"
+  set control = "$step"
+  set step = "$&guess"
+  alter vhcm dc = $step
+  op
+end
+let hold = (v(sump) + v(sumn)) / 2 + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
+set hold_sum = "$&hold"
+let hold = v(gfp) + 1e6 * (v(hgatep) - v(gfp))
+set hold_gatep = "$&hold"
+let hold = v(gfn) + 1e6 * (v(hgaten) - v(gfn))
+set hold_gaten = "$&hold"
+let hold = v(g2p) + 1e6 * (v(hloadp) - v(g2p))
+set hold_loadp = "$&hold"
+let hold = v(g2n) + 1e6 * (v(hloadn) - v(g2n))
+set hold_loadn = "$&hold"
+let hold = v(cms) + 1e6 * (v(hcm) - v(cms))
+set hold_cm = "$&hold"
 alter rhsp = 1e12
 alter rhsn = 1e12
+alter rhgp = 1e12
+alter rhgn = 1e12
+alter rhlp = 1e12
+alter rhln = 1e12
 alter rhcm = 1e12
 alter vhsum dc = $hold_sum
-alter vhcm dc = $hold_cms
+alter vhgatep dc = $hold_gatep
+alter vhgaten dc = $hold_gaten
+alter vhloadp dc = $hold_loadp
+alter vhloadn dc = $hold_loadn
+alter vhcm dc = $hold_cm
 
-* clocked transient, four and a half cycles, ends late in the amplify phase
-tran 100p 445n
+* clocked transient, two and a half cycles, ends late in the amplify phase
+tran 0.5n 245n
 let last = length(time) - 1
 let value = (v(sump)[last] + v(sumn)[last]) / 2
-set sum_target = "$&value"
+set target_sum = "$&value"
+let value = v(gfp)[last]
+set target_gatep = "$&value"
+let value = v(gfn)[last]
+set target_gaten = "$&value"
+let value = v(g2p)[last]
+set target_loadp = "$&value"
+let value = v(g2n)[last]
+set target_loadn = "$&value"
 let value = v(cms)[last]
-set cms_target = "$&value"
+set target_cm = "$&value"
 let value = (v(outp)[last] + v(outn)[last]) / 2
-set out_target = "$&value"
+set target_out = "$&value"
 
-* leakage currents at the transient's node voltages, read across 1 Mohm,
-* then the 1 Tohm holds
+* leakage currents at the transient's node voltages, read across 1 Mohm
+* with the nodes first near and then on their targets
 alter rhsp = 1e6
 alter rhsn = 1e6
+alter rhgp = 1e6
+alter rhgn = 1e6
+alter rhlp = 1e6
+alter rhln = 1e6
 alter rhcm = 1e6
-alter vhsum dc = $sum_target
-alter vhcm dc = $cms_target
+alter vhsum dc = $target_sum
+alter vhgatep dc = $target_gatep
+alter vhgaten dc = $target_gaten
+alter vhloadp dc = $target_loadp
+alter vhloadn dc = $target_loadn
+alter vhcm dc = $target_cm
 op
-let leak_sum = ($sum_target - (v(sump) + v(sumn)) / 2) / 1e6
-let leak_cms = ($cms_target - v(cms)) / 1e6
-let hold_sum = $sum_target + 1e12 * leak_sum
-let hold_cms = $cms_target + 1e12 * leak_cms
-set hold_sum = "$&hold_sum"
-set hold_cms = "$&hold_cms"
-alterparam sum_guess = $sum_target
-alterparam cms_guess = $cms_target
-alterparam out_guess = $out_target
-reset
+let hold = 2 * $target_sum - (v(sump) + v(sumn)) / 2
+set hold_sum = "$&hold"
 alter vhsum dc = $hold_sum
-alter vhcm dc = $hold_cms
+let hold = 2 * $target_gatep - v(gfp)
+set hold_gatep = "$&hold"
+alter vhgatep dc = $hold_gatep
+let hold = 2 * $target_gaten - v(gfn)
+set hold_gaten = "$&hold"
+alter vhgaten dc = $hold_gaten
+let hold = 2 * $target_loadp - v(g2p)
+set hold_loadp = "$&hold"
+alter vhloadp dc = $hold_loadp
+let hold = 2 * $target_loadn - v(g2n)
+set hold_loadn = "$&hold"
+alter vhloadn dc = $hold_loadn
+let hold = 2 * $target_cm - v(cms)
+set hold_cm = "$&hold"
+alter vhcm dc = $hold_cm
 op
-let error_sum = max(abs(v(sump) - $sum_target), abs(v(sumn) - $sum_target))
-let error_cms = abs(v(cms) - $cms_target)
-let op_error_mv = 1000 * max(error_sum, error_cms)
+let hold = $target_sum + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
+set hold_sum = "$&hold"
+let hold = $target_gatep + 1e6 * (v(hgatep) - v(gfp))
+set hold_gatep = "$&hold"
+let hold = $target_gaten + 1e6 * (v(hgaten) - v(gfn))
+set hold_gaten = "$&hold"
+let hold = $target_loadp + 1e6 * (v(hloadp) - v(g2p))
+set hold_loadp = "$&hold"
+let hold = $target_loadn + 1e6 * (v(hloadn) - v(g2n))
+set hold_loadn = "$&hold"
+let hold = $target_cm + 1e6 * (v(hcm) - v(cms))
+set hold_cm = "$&hold"
+alter rhsp = 1e12
+alter rhsn = 1e12
+alter rhgp = 1e12
+alter rhgn = 1e12
+alter rhlp = 1e12
+alter rhln = 1e12
+alter rhcm = 1e12
+alter vhsum dc = $hold_sum
+alter vhgatep dc = $hold_gatep
+alter vhgaten dc = $hold_gaten
+alter vhloadp dc = $hold_loadp
+alter vhloadn dc = $hold_loadn
+alter vhcm dc = $hold_cm
+op
+let error_sum = abs((v(sump) + v(sumn)) / 2 - $target_sum)
+let error_gatep = abs(v(gfp) - $target_gatep)
+let error_gaten = abs(v(gfn) - $target_gaten)
+let error_loadp = abs(v(g2p) - $target_loadp)
+let error_loadn = abs(v(g2n) - $target_loadn)
+let error_cm = abs(v(cms) - $target_cm)
+let op_error_mv = 1000 * max(max(max(max(max(error_sum, error_gatep), error_gaten), error_loadp), error_loadn), error_cm)
 let out_cm = (v(outp) + v(outn)) / 2
 echo "op_error_mv = $&op_error_mv"
-echo "operating point: summing nodes $&v(sump) V, sense node $&v(cms) V, outputs $&out_cm V"
-echo "transient: summing nodes $sum_target V, sense node $cms_target V, outputs $out_target V"
-echo "holds: $hold_sum V and $hold_cms V"
+echo "operating point: summing nodes $&v(sump) V, gates $&v(gfp) V and $&v(g2p) V, sense node $&v(cms) V, outputs $&out_cm V"
+echo "transient: summing nodes $target_sum V, gates $target_gatep V and $target_loadp V, sense node $target_cm V, outputs $target_out V"
 
 * differential loop, voltage then current injection
 alter @vinjp[acmag] = 0.5

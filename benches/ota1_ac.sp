@@ -1,132 +1,239 @@
-ota1_ac  open-loop gain of ota1 at its closed-loop operating point
+ota1_ac  DC gain of ota1 read in place inside the stage-1 cell
 * ==============================================================================
-* ota1_ac.sp    Open-loop AC gain of the stage-1 OTA
+* ota1_ac.sp    Stage-1 OTA gain from the summing nodes
 * ==============================================================================
+* The cell stays in its amplify phase with the decision forced to D = 0. For
+* the AC run the summing nodes are driven through 1 F, so the loop is broken
+* there and the feedback capacitors load the outputs as they do in the cell.
 
-.param vcmi = 0.30
-.param tclk = 100n
-
-* ------------------------------------------------------------------------------
-* Supplies, references and bias
-* ------------------------------------------------------------------------------
-vdd      vdd    0      {vdd}
-vddota   vdda   0      {vdd}
-vddidle  vddi   0      {vdd}
-vcm      vcm    0      {vcm}
-iibias   vdd    ibias  dc 10u
-xbias    vdd 0 ibias ib1 ib2 ib3 ib4 ib5 ib6 bias
-
-* Outputs for the back-end OTAs are parked on a separate supply
-vpark2   vddi   ib2    0
-vpark3   vddi   ib3    0
-vpark4   vddi   ib4    0
-vpark5   vddi   ib5    0
-vpark6   vddi   ib6    0
+.param vcmi   = 0.30
+.param tclk   = 100n
+.param supply = {vdd}
 
 * ------------------------------------------------------------------------------
-* Phases, 10 MHz, 100 ps edges, amplify first
+* Supply, references and bias
 * ------------------------------------------------------------------------------
-vpa      pa     0      pulse({vdd} 0 48.5n 100p 100p 51.3n {tclk})
-vpab     pab    0      pulse(0 {vdd} 48.5n 100p 100p 51.3n {tclk})
-vps      ps     0      pulse(0 {vdd} 50n 100p 100p 48.3n {tclk})
-vpsb     psb    0      pulse({vdd} 0 50n 100p 100p 48.3n {tclk})
+vsupply  vdd_board   0      {vdd}
+rsupply  vdd_board   vdd    0.5
+csupply  vdd         0      2n
+vrefp    vrefp_board 0      {vrefp}
+rrefp    vrefp_board vrefp  2
+crefp    vrefp       0      1n
+vrefn    vrefn_board 0      {vrefn}
+rrefn    vrefn_board vrefn  2
+crefn    vrefn       0      1n
+vcm      vcm_board   0      {vcm}
+rcm      vcm_board   vcm    10
+ccm      vcm         0      1n
+vcmi     vcmi_board  0      {vcmi}
+rcmi     vcmi_board  vcmi   10
+ccmi     vcmi        0      1n
+
+* The bias cell's stage-1 output, 5 uA into the amplifier's diode
+ibias    ib          0      5u
+rbias    ib          0      100meg
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Phases, 10 MHz, 100 ps edges through 50 ohm, amplify (p2) first
 * ------------------------------------------------------------------------------
-xdut     vdda 0 inp inn outp outn vcm ib1 pa pab ps psb cmfb cmfb ota1
+* The operating point and the AC run take the sources at time zero, which is
+* the middle of the amplify phase.
+vp2      p2_board    0      pulse({supply} 0 48n 100p 100p 50.9n {tclk})
+vp2b     p2b_board   0      pulse(0 {supply} 48n 100p 100p 50.9n {tclk})
+vp1      p1_board    0      pulse(0 {supply} 49.5n 100p 100p 47.9n {tclk})
+vp1b     p1b_board   0      pulse({supply} 0 49.5n 100p 100p 47.9n {tclk})
+vp1e     p1e_board   0      pulse(0 {supply} 49.5n 100p 100p 47.4n {tclk})
+vp1eb    p1eb_board  0      pulse({supply} 0 49.5n 100p 100p 47.4n {tclk})
+rp2      p2_board    p2     50
+rp2b     p2b_board   p2b    50
+rp1      p1_board    p1     50
+rp1b     p1b_board   p1b    50
+rp1e     p1e_board   p1e    50
+rp1eb    p1eb_board  p1eb   50
 
-* Output load, next stage and the feedback network seen from the output
-xclp     outp   vcm    cap_cmim w=13.6u l=13.6u         $ CL 0.28 pF
-xcln     outn   vcm    cap_cmim w=13.6u l=13.6u
-xcfp     outp   fbp    cap_cmim w=16.48u l=16.48u       $ Cf 0.41 pF
-xcfn     outn   fbn    cap_cmim w=16.48u l=16.48u
-xcsp     fbp    vcm    cap_cmim w=16.48u l=16.48u       $ Cs 0.41 pF
-xcsn     fbn    vcm    cap_cmim w=16.48u l=16.48u
-xcpp     fbp    0      cap_cmim w=10.6u l=10.6u         $ Cp 0.17 pF
-xcpn     fbn    0      cap_cmim w=10.6u l=10.6u
+* ------------------------------------------------------------------------------
+* Input, trim word 10000 and test mode 10, which forces D = 0
+* ------------------------------------------------------------------------------
+rinp     vcm         vinp   100
+rinn     vcm         vinn   100
+rtrim4   vdd         trim4  1k
+rtrim3   trim3       0      1k
+rtrim2   trim2       0      1k
+rtrim1   trim1       0      1k
+rtrim0   trim0       0      1k
+rtest1   vdd         test1  1k
+rtest0   test0       0      1k
+rhi      hi          0      1k
+rlo      lo          0      1k
+rrdy     rdy         0      1k
 
 * ------------------------------------------------------------------------------
-* Differential DC feedback through 1 Gohm, AC drive through 1 F
+* Device under test, loops joined, and its stage-2 load
 * ------------------------------------------------------------------------------
-* The inputs sit at vcmi and take half the output difference each, so only the
-* differential offset is fed back and the output common mode stays with the CMFB.
-vcmi     cmi    0      {vcmi}
-efbp     shp    cmi    outn   outp   0.5
-efbn     shn    cmi    outp   outn   0.5
-rfbp     shp    inp    1e9
-rfbn     shn    inn    1e9
-cacp     inp    acp    1
-cacn     inn    acn    1
-vacp     acp    0      dc 0 ac 0.5
-vacn     acn    0      dc 0 ac 0.5 180
+xdut     vdd 0 vinp vinn outp outn outp outn cmc cmc sump sumn gfp gfn
++        vrefp vrefn vcm vcmi ib trim4 trim3 trim2 trim1 trim0 test1 test0
++        p1 p1b p1e p1eb p2 p2b hi lo rdy dh dl mdac1_core
+xloadp   outp        0      cap_cmim w=11u l=11u          $ stage 2 and its sub-ADC
+xloadn   outn        0      cap_cmim w=11u l=11u
+
+* ------------------------------------------------------------------------------
+* Summing-node drive, 1 F in the AC run only
+* ------------------------------------------------------------------------------
+cacp     sump        acp    1e-18
+cacn     sumn        acn    1e-18
+vacp     acp         0      dc 0 ac 0.5 180
+vacn     acn         0      dc 0 ac 0.5
 
 * ------------------------------------------------------------------------------
 * Holds of the capacitor-only nodes, 1 Tohm each
 * ------------------------------------------------------------------------------
-rhcm     cmfb   hcm    1e12
-vhcm     hcm    0      0.75
-rhfp     fbp    hfp    1e12
-vhfp     hfp    0      {vcm}
-rhfn     fbn    hfn    1e12
-vhfn     hfn    0      {vcm}
+* rshunt gives every node 1 Tohm to ground, which the middle nodes of the
+* series trim pairs need. The operating point at ss_cold once failed after
+* gmin and source stepping with the default iteration limits.
+.option rshunt = 1e12 itl1=500 itl6=200
+rhsp     sump        hsum   1e12
+rhsn     sumn        hsum   1e12
+vhsum    hsum        0      {vcmi}
+rhgp     gfp         hgatep 1e12
+rhgn     gfn         hgaten 1e12
+vhgatep  hgatep      0      {supply + vcm}
+vhgaten  hgaten      0      {supply + vcm}
+rhcm     cmc         hcm    1e12
+vhcm     hcm         0      {supply - 0.4}
 
 .control
 set num_threads=1
-save v(cmfb) v(fbp) v(fbn) v(outp) v(outn) v(inp) v(inn) v(vcm) vddota#branch
+save v(xdut.xota.vcr) v(outp) v(outn) v(sump) v(sumn) v(gfp) v(gfn) v(cmc) v(vcm)
++ v(hsum) v(hgatep) v(hgaten) v(hcm) vsupply#branch
 
-* Leakage of the open switches outweighs 1 Tohm, so each hold source is set by
-* bisection until the operating point lands on the wanted node voltage.
+* Leakage of the open switches outweighs 1 Tohm. Each hold is therefore made
+* stiffer, the leakage current is read across it twice, the second time with
+* the node on the wanted voltage, and the source is then set to carry that
+* current through 1 Tohm, so the operating point lands on the wanted voltage.
+* The summing nodes share one hold, so they stay equal.
 
-* start: hold the control node where the outputs sit at vcm
-set lo = -60
-set hi = 60
-repeat 24
-  let mid = ($lo + $hi) / 2
-  alter vhcm dc = $&mid
-  op
-  if (v(outp) + v(outn)) / 2 > v(vcm)
-    set lo = $&mid
-  else
-    set hi = $&mid
-  end
-end
-let mid = ($lo + $hi) / 2
-alter vhcm dc = $&mid
-
-* clocked transient, five cycles, ends late in the amplify phase
-tran 100p 445n
-let last = length(time) - 1
-let end_value = v(cmfb)[last]
-set tran_cm = $&end_value
-let end_value = (v(outp)[last] + v(outn)[last]) / 2
-set tran_out = $&end_value
-
-* operating point on the transient's control voltage
-set lo = -60
-set hi = 60
-repeat 24
-  let mid = ($lo + $hi) / 2
-  alter vhcm dc = $&mid
-  op
-  if v(cmfb) > $tran_cm
-    set hi = $&mid
-  else
-    set lo = $&mid
-  end
-end
-let mid = ($lo + $hi) / 2
-alter vhcm dc = $&mid
+* start: the CMFB control node on the reference that its refresh copies,
+* then two secant steps until the outputs sit at vcm
+alter rhsp = 1e6
+alter rhsn = 1e6
+alter rhgp = 1e6
+alter rhgn = 1e6
+alter rhcm = 1e6
 op
-let op_error_mv = 1000 * abs(v(cmfb) - $tran_cm)
-let idd_ma = -1000 * i(vddota)
+let control = v(xdut.xota.vcr)
+set control = "$&control"
+alter vhcm dc = $control
+op
+let offset = (v(outp) + v(outn)) / 2 - v(vcm)
+set offset = "$&offset"
+let step = $control + 0.01
+set step = "$&step"
+alter vhcm dc = $step
+op
+repeat 2
+  let guess = (v(outp) + v(outn)) / 2 - v(vcm)
+  let guess = $step - guess * ($step - $control) / (guess - $offset)
+  let guess = max(min(guess, $step + 0.1), $step - 0.1)
+  let offset = (v(outp) + v(outn)) / 2 - v(vcm)
+  set offset = "$&offset"
+  set control = "$step"
+  set step = "$&guess"
+  alter vhcm dc = $step
+  op
+end
+let hold = (v(sump) + v(sumn)) / 2 + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
+set hold_sum = "$&hold"
+let hold = v(gfp) + 1e6 * (v(hgatep) - v(gfp))
+set hold_gatep = "$&hold"
+let hold = v(gfn) + 1e6 * (v(hgaten) - v(gfn))
+set hold_gaten = "$&hold"
+let hold = v(cmc) + 1e6 * (v(hcm) - v(cmc))
+set hold_cm = "$&hold"
+alter rhsp = 1e12
+alter rhsn = 1e12
+alter rhgp = 1e12
+alter rhgn = 1e12
+alter rhcm = 1e12
+alter vhsum dc = $hold_sum
+alter vhgatep dc = $hold_gatep
+alter vhgaten dc = $hold_gaten
+alter vhcm dc = $hold_cm
+
+* clocked transient, two and a half cycles, ends late in the amplify phase
+tran 0.5n 245n
+let last = length(time) - 1
+let value = (v(sump)[last] + v(sumn)[last]) / 2
+set target_sum = "$&value"
+let value = v(gfp)[last]
+set target_gatep = "$&value"
+let value = v(gfn)[last]
+set target_gaten = "$&value"
+let value = v(cmc)[last]
+set target_cm = "$&value"
+let value = (v(outp)[last] + v(outn)[last]) / 2
+set target_out = "$&value"
+
+* leakage currents at the transient's node voltages, read across 1 Mohm
+* with the nodes first near and then on their targets
+alter rhsp = 1e6
+alter rhsn = 1e6
+alter rhgp = 1e6
+alter rhgn = 1e6
+alter rhcm = 1e6
+alter vhsum dc = $target_sum
+alter vhgatep dc = $target_gatep
+alter vhgaten dc = $target_gaten
+alter vhcm dc = $target_cm
+op
+let hold = 2 * $target_sum - (v(sump) + v(sumn)) / 2
+set hold_sum = "$&hold"
+alter vhsum dc = $hold_sum
+let hold = 2 * $target_gatep - v(gfp)
+set hold_gatep = "$&hold"
+alter vhgatep dc = $hold_gatep
+let hold = 2 * $target_gaten - v(gfn)
+set hold_gaten = "$&hold"
+alter vhgaten dc = $hold_gaten
+let hold = 2 * $target_cm - v(cmc)
+set hold_cm = "$&hold"
+alter vhcm dc = $hold_cm
+op
+let hold = $target_sum + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
+set hold_sum = "$&hold"
+let hold = $target_gatep + 1e6 * (v(hgatep) - v(gfp))
+set hold_gatep = "$&hold"
+let hold = $target_gaten + 1e6 * (v(hgaten) - v(gfn))
+set hold_gaten = "$&hold"
+let hold = $target_cm + 1e6 * (v(hcm) - v(cmc))
+set hold_cm = "$&hold"
+alter rhsp = 1e12
+alter rhsn = 1e12
+alter rhgp = 1e12
+alter rhgn = 1e12
+alter rhcm = 1e12
+alter vhsum dc = $hold_sum
+alter vhgatep dc = $hold_gatep
+alter vhgaten dc = $hold_gaten
+alter vhcm dc = $hold_cm
+op
+let error_sum = abs((v(sump) + v(sumn)) / 2 - $target_sum)
+let error_gatep = abs(v(gfp) - $target_gatep)
+let error_gaten = abs(v(gfn) - $target_gaten)
+let error_cm = abs(v(cmc) - $target_cm)
+let op_error_mv = 1000 * max(max(max(error_sum, error_gatep), error_gaten), error_cm)
 let out_cm = (v(outp) + v(outn)) / 2
+let out_diff_mv = 1000 * (v(outp) - v(outn))
+let idd_ma = -1000 * i(vsupply)
 echo "op_error_mv = $&op_error_mv"
 echo "idd_ma = $&idd_ma"
-echo "operating point: control $&v(cmfb) V, outputs $&out_cm V; transient: control $tran_cm V, outputs $tran_out V"
+echo "operating point: summing nodes $&v(sump) V, gates $&v(gfp) V and $&v(gfn) V, control $&v(cmc) V, outputs $&out_cm V, $&out_diff_mv mV apart"
+echo "transient: summing nodes $target_sum V, gates $target_gatep V and $target_gaten V, control $target_cm V, outputs $target_out V"
 
+* open loop from the summing nodes, driven through 1 F
+alter cacp = 1
+alter cacn = 1
 ac dec 20 1 10G
-let gain = db(v(outp) - v(outn))
+let gain = db((v(outp) - v(outn)) / (v(sumn) - v(sump)))
 meas ac dc_gain_db find gain at=10
 meas ac gbw_hz when gain=0
 let gbw_mhz = gbw_hz / 1e6
