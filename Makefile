@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 
 include mk/logic.mk
 
-.PHONY: all setup arrays sim test unit signoff clean
+.PHONY: all setup arrays sim test unit signoff crossings clean
 
 all: rtl
 
@@ -43,8 +43,14 @@ test: setup rtl unit logic-test signoff
 
 signoff: rtl
 	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	    case $$config in *.limits.toml|*/crossings.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Stage-1 benches at the crossings of the ranges, a record outside CI
+# ------------------------------------------------------------------------------
+crossings: rtl
+	$(SIGNOFF) run signoff/crossings.toml -j 2
 
 clean:
 	rm -rf build
