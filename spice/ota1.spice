@@ -53,7 +53,7 @@ xm7n     outn   cmc    vdd    vdd   sg13_lv_pmos w=33u l=0.5u ng=16 as=6.311p ad
 * settled with 2.7 ns at ss_cold where the 99 MHz crossing promised 1.6 ns.
 xrzp     sp     zp     vss   rppd w=0.5u l=0.5u                                                                        $ 390 ohm, damps the cascode source
 xrzn     sn     zn     vss   rppd w=0.5u l=0.5u
-xccp     zp     outp   cap_cmim w=14u l=14u                                                                            $ 0.3 pF, bottom plate on the output
+xccp     zp     outp   cap_cmim w=14u l=14u                                                                            $ bottom plate on the output
 xccn     zn     outn   cap_cmim w=14u l=14u
 
 * ------------------------------------------------------------------------------
