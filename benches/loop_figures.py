@@ -22,6 +22,9 @@ def main():
     tau, left = settling.two_pole(1e6 * bench.measured(log, "ugf_mhz"), bench.measured(log, "pm_deg"))
     print(f"two_pole_tau_ns = {1e9 * tau:.6g}")
     print(f"two_pole_error_pct = {100 * left:.6g}")
+    tau, left = settling.one_pole(1e6 * bench.measured(log, "integrator_mhz"))
+    print(f"integrator_tau_ns = {1e9 * tau:.6g}")
+    print(f"integrator_error_pct = {100 * left:.6g}")
 
 
 if __name__ == "__main__":

@@ -305,10 +305,16 @@ let loop_deg = 180 / pi * cph(loop_gain)
 meas ac ugf_hz when loop_db=0 fall=last
 meas ac phase_at_ugf find loop_deg when loop_db=0 fall=last
 meas ac loop_dc_db find loop_db at=1k
+* Ten times the loop gain at 10 MHz is the crossing of the integrator alone.
+* The compensation's zero lifts the real crossing above it, while the
+* residue's tail follows the integrator.
+meas ac loop_10meg_db find loop_db at=10meg
 let ugf_mhz = ugf_hz / 1e6
 let pm_deg = 180 + phase_at_ugf
+let integrator_mhz = 10 * exp(loop_10meg_db * ln(10) / 20)
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+echo "integrator_mhz = $&integrator_mhz"
 
 * common-mode loop, voltage then current injection
 alter @iinjp[acmag] = 0

@@ -84,6 +84,14 @@ def amplify_figures(table):
             "tail_tau_ns": 1e9 * tau}
 
 
+def one_pole(crossing_hz, time=LINEAR_TIME):
+    """Time constant of an integrator loop and its envelope at 'time'."""
+    if crossing_hz <= 0:
+        raise ValueError(f"no loop crossing at {crossing_hz:.4g} Hz")
+    tau = 1 / (2 * math.pi * crossing_hz)
+    return tau, math.exp(-time / tau)
+
+
 def two_pole(ugf_hz, pm_deg, time=LINEAR_TIME):
     """Time constant of the slower envelope and its size at 'time', for a unit start.
 
@@ -94,7 +102,7 @@ def two_pole(ugf_hz, pm_deg, time=LINEAR_TIME):
         raise ValueError(f"no loop with {ugf_hz:.4g} Hz and {pm_deg:.4g} degrees")
     unity = 2 * math.pi * ugf_hz
     if pm_deg >= 90:
-        return 1 / unity, math.exp(-unity * time)
+        return one_pole(ugf_hz, time)
     pole = unity * math.tan(math.radians(pm_deg))
     gain = unity * math.sqrt(1 + (unity / pole) ** 2)
     natural = math.sqrt(gain * pole)

@@ -88,6 +88,14 @@ def test_amplify_figures_refuse_a_phase_without_the_dac_or_too_short():
         settling.amplify_figures(table)
 
 
+def test_one_pole_of_an_integrator():
+    tau, left = settling.one_pole(80e6)
+    assert tau == pytest.approx(1.98944e-9, rel=1e-4)
+    assert left == pytest.approx(math.exp(-18 / 1.98944), rel=1e-3)
+    with pytest.raises(ValueError):
+        settling.one_pole(0)
+
+
 def test_two_pole_at_ninety_degrees_is_one_pole():
     tau, left = settling.two_pole(100e6, 90)
     assert tau == pytest.approx(1 / (2 * math.pi * 100e6))
