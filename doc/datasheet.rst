@@ -89,6 +89,13 @@ VREFP and the other to VREFN, so the DAC needs no switch to VCM. The DAC holds
 the D = 0 pattern until the comparators are ready, so it never acts on the
 previous decision.
 
+The stage-1 amplifier is a two-stage OTA with a PMOS input pair, a cascoded
+first stage and its compensation capacitors returned to the first stage's
+cascode sources. It is held reset whenever p2 is low. Two NMOS switches, one
+across the first-stage outputs and one across the outputs, share a gate that a
+bootstrap lifts one supply above VCMI, so the amplifier never runs open loop in
+the non-overlap and each amplify phase starts from a residue near zero.
+
 Each sub-ADC comparator sees Vin minus its threshold on two 30 fF capacitors
 whose top plates were reset to VCM, and its reference pair sits at VCM. The
 input common mode therefore cannot scale the threshold. The bottom plates stop

@@ -120,7 +120,7 @@ xssn2p   rdn    psb    cms    vdd   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0
 * both switches take a gate boosted by the supply above vcmi. The bootstrap
 * tracks vcmi, not the first-stage outputs, because its turn-off grounds its
 * input for a moment, which would pull the first stage down as p2 starts.
-xboost   vdd    vss    vcmi   vcmi  reset  pab  pa  bootstrap wswitch=0.5u side=14u
+xboost   vdd    vss    vcmi   vcmi  reset  pab  pa  bootstrap wswitch=0.5u side=14u                                          $ drives the gate only
 xmrs     o1p    reset  o1n    vss   sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                $ first stage
 xmro     outp   reset  outn   vss   sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                $ outputs
 
