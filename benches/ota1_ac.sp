@@ -113,7 +113,7 @@ save v(xdut.xota.vcr) v(outp) v(outn) v(sump) v(sumn) v(gfp) v(gfn) v(cmc) v(vcm
 * The summing nodes share one hold, so they stay equal.
 
 * start: the CMFB control node on the reference that its refresh copies,
-* then two secant steps until the outputs sit at vcm
+* then a secant step until the outputs sit at vcm
 alter rhsp = 1e6
 alter rhsn = 1e6
 alter rhgp = 1e6
@@ -130,7 +130,7 @@ let step = $control + 0.01
 set step = "$&step"
 alter vhcm dc = $step
 op
-repeat 2
+repeat 1
   let guess = (v(outp) + v(outn)) / 2 - v(vcm)
   let guess = $step - guess * ($step - $control) / (guess - $offset)
   let guess = max(min(guess, $step + 0.1), $step - 0.1)
@@ -159,8 +159,8 @@ alter vhgatep dc = $hold_gatep
 alter vhgaten dc = $hold_gaten
 alter vhcm dc = $hold_cm
 
-* clocked transient, two and a half cycles, ends late in the amplify phase
-tran 0.5n 245n
+* clocked transient, one and a half cycles, ends late in the amplify phase
+tran 0.5n 145n
 let last = length(time) - 1
 let value = (v(sump)[last] + v(sumn)[last]) / 2
 set target_sum = "$&value"
