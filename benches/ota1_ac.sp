@@ -141,19 +141,21 @@ repeat 1
   alter vhcm dc = $step
   op
 end
-let hold = (v(sump) + v(sumn)) / 2 + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
+* 1 Gohm holds during the transient, which is too short for them to act.
+* Its operating point with 1 Tohm holds failed at sf.
+let hold = (v(sump) + v(sumn)) / 2 + 1e3 * (v(hsum) - (v(sump) + v(sumn)) / 2)
 set hold_sum = "$&hold"
-let hold = v(gfp) + 1e6 * (v(hgatep) - v(gfp))
+let hold = v(gfp) + 1e3 * (v(hgatep) - v(gfp))
 set hold_gatep = "$&hold"
-let hold = v(gfn) + 1e6 * (v(hgaten) - v(gfn))
+let hold = v(gfn) + 1e3 * (v(hgaten) - v(gfn))
 set hold_gaten = "$&hold"
-let hold = v(cmc) + 1e6 * (v(hcm) - v(cmc))
+let hold = v(cmc) + 1e3 * (v(hcm) - v(cmc))
 set hold_cm = "$&hold"
-alter rhsp = 1e12
-alter rhsn = 1e12
-alter rhgp = 1e12
-alter rhgn = 1e12
-alter rhcm = 1e12
+alter rhsp = 1e9
+alter rhsn = 1e9
+alter rhgp = 1e9
+alter rhgn = 1e9
+alter rhcm = 1e9
 alter vhsum dc = $hold_sum
 alter vhgatep dc = $hold_gatep
 alter vhgaten dc = $hold_gaten
