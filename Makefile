@@ -42,14 +42,15 @@ test: setup rtl unit logic-test signoff
 
 signoff: rtl
 	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|*/crossings.toml) continue ;; esac; \
+	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 # ------------------------------------------------------------------------------
-# Stage-1 benches at the crossings of the ranges, a record outside CI
+# Each block's shortest bench at the range crossings, a record outside CI
 # ------------------------------------------------------------------------------
 crossings: rtl
-	$(SIGNOFF) run signoff/crossings.toml -j 2
+	-$(SIGNOFF) run records/crossings.toml -j $(JOBS)
+	@cat build/signoff/crossings/spec/table.md
 
 clean:
 	rm -rf build

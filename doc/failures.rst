@@ -58,10 +58,19 @@ within 20 mV of VCM at every corner by the fifth cycle.
 While stage 1 samples, its amplifier inputs sit at VCMI and its outputs are
 free, so they railed (-0.75 V differential at tt). At the start of the amplify
 phase the summing nodes were kicked to -0.04 V and the output common mode to
-0.09 V, and the residue missed 0.1 % at 20 ns. The outputs are now shorted
-through a transmission gate while the stage samples. The error at tt fell
-from 0.22 % to 0.09 %. The slow corners still miss, as listed in the pending
-list.
+0.09 V, and the residue missed 0.1 % at 20 ns. A transmission gate across the
+outputs while the stage sampled brought tt from 0.22 % to 0.09 %, but it
+barely loads the amplifier near mid-rail, so the residue still sat at -0.11 V
+(tt) and -0.30 V (ss_cold) while sampling. In the non-overlap before p2 the
+open-loop amplifier then turned the 40 to 57 mV that the released switches
+left on the summing nodes into a residue of about -0.48 V, and a positive
+full-scale residue slewed about 1 V (0.287 % at ss_hot, 0.266 % at ss_cold).
+The transmission gate is gone. Two 10 um NMOS switches, across the first-stage
+outputs and across the outputs, now hold the amplifier reset whenever p2 is
+low, on a gate that a bootstrap cell keeps one supply above VCMI. While reset,
+the amplifier's gain from a 50 mV input is 0.05 at ss_cold. mdac1_settle now
+reads 0.0017 % (tt), 0.0058 % (ss_cold), 0.0141 % (ss_hot) and 0.0005 %
+(ff_hot), with the residue within 1.6 mV of zero when the DAC connects.
 
 1.6 Trim span below 4 %
 -----------------------
@@ -166,4 +175,58 @@ bottom-plate sampling would need the threshold switches to settle mid-rail
 within the non-overlap, which the transmission gates cannot do at ss_cold
 (section 1.1). The error stays inside the redundancy of +-125 mV, and the
 project's row holds it to half of that.
+
+1.13 Reset bootstrap on the first-stage output
+----------------------------------------------
+
+The first reset drive was a bootstrap cell tracking one first-stage output.
+The cell grounds its input for a moment as it turns off, so at the rise of p2
+it pulled the first-stage common mode from 0.42 to 0.25 V, the output common
+mode rose to 0.73 V and the residue stalled for about 1 ns (0.039 % and a
+3.1 ns tail at ss_hot). One cell on one side also left the sides unequal by
+1 mV. The cell now tracks VCMI, which no signal uses, and the tail at ss_hot
+is 2.04 ns.
+
+1.14 Loop slower than its unity-gain frequency
+----------------------------------------------
+
+At ss_cold mdac1_loop read 97 MHz and 89 degrees, yet a 1 mV step at the held
+operating point decayed with 2.85 ns, the 2.7 ns the residue's tail showed.
+The 4.2 kohm nulling resistor put the zero below the second pole. Halving it
+gave 1.3 ns, but 65 degrees at tt and 59 degrees at ff_hot. The compensation
+capacitors now return through 390 ohm to the cascode sources and the second
+stage carries 1.5 times its current, which gives tails of 1.44 to 2.05 ns and
+72 to 85 degrees over the corners. The two-pole estimate from the unity-gain
+frequency and margin came out up to twice too fast, because the compensation
+zero flatters both. mdac1_loop therefore also prints the one-pole estimate from
+the loop's integrator crossing, which agrees with the transient tail within
+about 20 %.
+
+1.15 Stage-1 OTA gain at ff_hot
+-------------------------------
+
+With the faster loop, ota1's DC gain fell to 65 dB at ff_hot. The first
+stage's output sits at 0.32 V there, which cannot keep both the NMOS cascode
+and the sinks saturated, and the input pair was in triode. Longer
+second-stage and sink devices (L of 1.2 and 1.6 um) gave 63.7 and 63.1 dB,
+because these NMOS reach an intrinsic gain of only 25 to 45 even at 3.2 um.
+The PMOS cascode's bulk on its source gave 63.7 dB, and L = 0.5 um gave
+70.8 dB at ff_hot but 66.1 dB at ss_hot. A weak-inversion NMOS cascode of
+96/1 um gave 68.7 dB, and a 48 um PMOS cascode with it gives 72.6 dB, which
+was kept. ota1 draws 0.446 mA at tt, up from 0.32 mA.
+
+1.16 Stage-1 benches after the cell was gathered
+------------------------------------------------
+
+Once the stage-1 MDAC became one listed cell, ota1_ac and mdac1_loop stopped
+with an unknown subcircuit ota1, because they instantiated the cell's parts.
+Both now instantiate mdac1_core. On the whole cell, the operating point of
+mdac1_loop at ss_cold failed after gmin and source stepping, and more Newton
+iterations (itl1 and itl6) mend it. The transient that sets the holds failed
+its operating point at sf through 1 Tohm holds, so it holds through 1 Gohm
+and the final operating point through 1 Tohm. The feedback gates leak about
+340 pA at tt, so one leakage step left 11.6 mV on them at ff_hot, and two
+steps with one hold a gate leave 0.2 to 0.6 mV. The CMFB did not settle in
+2.5 cycles from the replica's reference (outputs at 0.640 V at ff_hot), so a
+secant step to outputs at VCM starts it.
 
