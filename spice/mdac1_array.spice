@@ -512,11 +512,6 @@ xmbhip sbp xpb vrefp vdd sg13_lv_pmos w=12u l=0.13u as={12u*0.34u} ad={12u*0.34u
 xmblop sbp yp vrefn vss sg13_lv_nmos w=6u l=0.13u as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}
 * Top-plate reset
 xmtopp sump p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}
-* Wire estimates
-xcwsump sump vss cparasitic c=40f
-xcwsap  sap  vss cparasitic c=20f
-xcwsbp  sbp  vss cparasitic c=20f
-xcwsfp  sfp  vss cparasitic c=30f
 
 * ------------------------------------------------------------------------------
 * Side n
@@ -995,10 +990,5 @@ xmbhin sbn xnb vrefp vdd sg13_lv_pmos w=12u l=0.13u as={12u*0.34u} ad={12u*0.34u
 xmblon sbn yn vrefn vss sg13_lv_nmos w=6u l=0.13u as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}
 * Top-plate reset
 xmtopn sumn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}
-* Wire estimates
-xcwsumn sumn vss cparasitic c=40f
-xcwsan  san  vss cparasitic c=20f
-xcwsbn  sbn  vss cparasitic c=20f
-xcwsfn  sfn  vss cparasitic c=30f
 
 .ends mdac1_array

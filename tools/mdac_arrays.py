@@ -111,14 +111,15 @@ def array(name, about, sizes, bank_bits, quarters, top_phase, forcing):
     for s, label in (("p", "p"), ("n", "n")):
         lines += side(label, s, sizes, bank_bits, quarters)
         lines += switches(s, sizes, top_phase)
-        lines += wires(s, sizes)
+        lines += wires(s, sizes) if sizes["wire"] else []
     lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
 
+# Stage 1 is drawn, so its extraction carries the wiring and it has no estimates
 STAGE1 = {"a": 92, "b": 93, "f": 193,
           "switch": {"link": "12u", "pmos": "12u", "nmos": "6u", "top": "4u"},
-          "wire": {"sum": "40f", "half": "20f", "f": "30f"}}
+          "wire": {}}
 BACKEND = {"a": 19, "b": 18, "f": 37,
            "switch": {"link": "3u", "pmos": "3u", "nmos": "1.5u", "top": "1u"},
            "wire": {"sum": "10f", "half": "8f", "f": "10f"}}
