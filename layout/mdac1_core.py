@@ -14,6 +14,196 @@ import klayout.db as db      # noqa: E402
 import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev
 
 # ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Sizes and nets as in spice/ota1.spice, spice/bootstrap.spice,
+# spice/mdac1_array.spice and spice/mdac1_core.spice. w is the total width in
+# um, fingers the number the layout draws. Nets are the schematic's, shortened.
+# A capacitor lists its top and bottom plates, a resistor its two ends.
+
+DEVICES = """
+# name       type  w       l      fingers  drain    gate     source   body
+# ota1, bias
+mb0          p     8       1      1        ib       ib       vdd      vdd
+mb1          p     8       1      1        vbnc     ib       vdd      vdd
+mb2          n     4       2      1        vbnc     vbnc     nb       vss
+mb3          n     0.7     1      1        nb       vbnc     vss      vss
+# ota1, first stage
+mt           p     96      1      12       tail     ib       vdd      vdd
+mip          p     32      0.5    4        dp       sumn     tail     tail
+min          p     32      0.5    4        dn       sump     tail     tail
+mcp          p     16      0.3    4        o1p      vss      dp       vdd
+mcn          p     16      0.3    4        o1n      vss      dn       vdd
+mncp         n     24      2      4        o1p      vbnc     sp       vss
+mncn         n     24      2      4        o1n      vbnc     sn       vss
+mspa         n     4.375   0.8    5        sp       o1p      vss      vss
+mspb         n     4.375   0.8    5        sp       o1n      vss      vss
+msna         n     4.375   0.8    5        sn       o1p      vss      vss
+msnb         n     4.375   0.8    5        sn       o1n      vss      vss
+# ota1, second stage and compensation
+m5p          n     28      0.8    32       outp     o1p      vss      vss
+m5n          n     28      0.8    32       outn     o1n      vss      vss
+m6p          p     128     1      16       outp     ib       vdd      vdd
+m6n          p     128     1      16       outn     ib       vdd      vdd
+m7p          p     22      0.5    16       outp     cmc      vdd      vdd
+m7n          p     22      0.5    16       outn     cmc      vdd      vdd
+rzp          rppd  0.5     8      1        o1p      zp
+rzn          rppd  0.5     8      1        o1n      zn
+ccp          cap   14.8    14.8   1        zp       outp
+ccn          cap   14.8    14.8   1        zn       outn
+# ota1, refresh reference and common-mode feedback
+mr5a         n     0.875   0.8    1        vcr      o1p      vss      vss
+mr5b         n     0.875   0.8    1        vcr      o1n      vss      vss
+mr6          p     8.5     1      1        vcr      ib       vdd      vdd
+mr7          p     1.375   0.5    1        vcr      vcr      vdd      vdd
+cmp          cap   6.2     6.2    1        cms      outp
+cmn          cap   6.2     6.2    1        cms      outn
+crp          cap   6.2     6.2    1        rbp      rap
+crn          cap   6.2     6.2    1        rbn      ran
+crp2         cap   6.2     6.2    1        rdp      rcp
+crn2         cap   6.2     6.2    1        rdn      rcn
+sapn         n     0.5     0.13   1        rap      p1       vcm      vss
+sapp         p     1       0.13   1        rap      p1b      vcm      vdd
+sann         n     0.5     0.13   1        ran      p1       vcm      vss
+sanp         p     1       0.13   1        ran      p1b      vcm      vdd
+sbpn         n     0.5     0.13   1        rbp      p1       vcr      vss
+sbpp         p     1       0.13   1        rbp      p1b      vcr      vdd
+sbnn         n     0.5     0.13   1        rbn      p1       vcr      vss
+sbnp         p     1       0.13   1        rbn      p1b      vcr      vdd
+sopn         n     0.5     0.13   1        rap      p2       outp     vss
+sopp         p     1       0.13   1        rap      p2b      outp     vdd
+sonn         n     0.5     0.13   1        ran      p2       outn     vss
+sonp         p     1       0.13   1        ran      p2b      outn     vdd
+scpn         n     0.5     0.13   1        rbp      p2       cms      vss
+scpp         p     1       0.13   1        rbp      p2b      cms      vdd
+scnn         n     0.5     0.13   1        rbn      p2       cms      vss
+scnp         p     1       0.13   1        rbn      p2b      cms      vdd
+scp2n        n     0.5     0.13   1        rcp      p2       vcm      vss
+scp2p        p     1       0.13   1        rcp      p2b      vcm      vdd
+scn2n        n     0.5     0.13   1        rcn      p2       vcm      vss
+scn2p        p     1       0.13   1        rcn      p2b      vcm      vdd
+sdp2n        n     0.5     0.13   1        rdp      p2       vcr      vss
+sdp2p        p     1       0.13   1        rdp      p2b      vcr      vdd
+sdn2n        n     0.5     0.13   1        rdn      p2       vcr      vss
+sdn2p        p     1       0.13   1        rdn      p2b      vcr      vdd
+sop2n        n     0.5     0.13   1        rcp      p1       outp     vss
+sop2p        p     1       0.13   1        rcp      p1b      outp     vdd
+son2n        n     0.5     0.13   1        rcn      p1       outn     vss
+son2p        p     1       0.13   1        rcn      p1b      outn     vdd
+ssp2n        n     0.5     0.13   1        rdp      p1       cms      vss
+ssp2p        p     1       0.13   1        rdp      p1b      cms      vdd
+ssn2n        n     0.5     0.13   1        rdn      p1       cms      vss
+ssn2p        p     1       0.13   1        rdn      p1b      cms      vdd
+# output reset
+resetn       n     4       0.13   1        loopp    p1       loopn    vss
+resetp       p     8       0.13   2        loopp    p1b      loopn    vdd
+# array switches, side p
+lbp          n     12      0.13   3        sap      gp       sbp      vss
+lfp          n     12      0.13   3        sap      gp       sfp      vss
+ahip         p     12      0.13   3        sap      ynb      vrefp    vdd
+alop         n     6       0.13   2        sap      xn       vrefn    vss
+bhip         p     12      0.13   3        sbp      xpb      vrefp    vdd
+blop         n     6       0.13   2        sbp      yp       vrefn    vss
+topp         n     4       0.13   1        sump     p1e      vcmi     vss
+tgp0n        n     2       0.13   1        tp0      trim0    sap      vss
+tgp0p        p     4       0.13   1        tp0      trimb0   sap      vdd
+tgp1n        n     2       0.13   1        tp1      trim1    sap      vss
+tgp1p        p     4       0.13   1        tp1      trimb1   sap      vdd
+tgp2n        n     2       0.13   1        tp2      trim2    sap      vss
+tgp2p        p     4       0.13   1        tp2      trimb2   sap      vdd
+tgp3n        n     4       0.13   1        tp3      trim3    sap      vss
+tgp3p        p     8       0.13   2        tp3      trimb3   sap      vdd
+tgp4n        n     4       0.13   1        tp4      trim4    sap      vss
+tgp4p        p     8       0.13   2        tp4      trimb4   sap      vdd
+top0p        n     1       0.13   1        tp0      trimb0   vrefn    vss
+top1p        n     1       0.13   1        tp1      trimb1   vrefn    vss
+top2p        n     1       0.13   1        tp2      trimb2   vrefn    vss
+top3p        n     1       0.13   1        tp3      trimb3   vrefn    vss
+top4p        n     1       0.13   1        tp4      trimb4   vrefn    vss
+# array switches, side n
+lbn          n     12      0.13   3        san      gn       sbn      vss
+lfn          n     12      0.13   3        san      gn       sfn      vss
+ahin         p     12      0.13   3        san      ypb      vrefp    vdd
+alon         n     6       0.13   2        san      xp       vrefn    vss
+bhin         p     12      0.13   3        sbn      xnb      vrefp    vdd
+blon         n     6       0.13   2        sbn      yn       vrefn    vss
+topn         n     4       0.13   1        sumn     p1e      vcmi     vss
+tgn0n        n     2       0.13   1        tn0      trim0    san      vss
+tgn0p        p     4       0.13   1        tn0      trimb0   san      vdd
+tgn1n        n     2       0.13   1        tn1      trim1    san      vss
+tgn1p        p     4       0.13   1        tn1      trimb1   san      vdd
+tgn2n        n     2       0.13   1        tn2      trim2    san      vss
+tgn2p        p     4       0.13   1        tn2      trimb2   san      vdd
+tgn3n        n     4       0.13   1        tn3      trim3    san      vss
+tgn3p        p     8       0.13   2        tn3      trimb3   san      vdd
+tgn4n        n     4       0.13   1        tn4      trim4    san      vss
+tgn4p        p     8       0.13   2        tn4      trimb4   san      vdd
+top0n        n     1       0.13   1        tn0      trimb0   vrefn    vss
+top1n        n     1       0.13   1        tn1      trimb1   vrefn    vss
+top2n        n     1       0.13   1        tn2      trimb2   vrefn    vss
+top3n        n     1       0.13   1        tn3      trimb3   vrefn    vss
+top4n        n     1       0.13   1        tn4      trimb4   vrefn    vss
+"""
+
+# Bootstrapped switches: one row each, instance name, its terminals, and the
+# sizes that differ between the input and feedback switches.
+BOOTSTRAPS = """
+# name  in      out    gate   ck   ckb   switch  boost
+binp    vinp    sap    gp     p1   p1b   16      22
+binn    vinn    san    gn     p1   p1b   16      22
+bfbp    loopp   sfp    gfp    p2   p2b   12      12
+bfbn    loopn   sfn    gfn    p2   p2b   12      12
+"""
+
+BOOTSTRAP = """
+# name       type  w       l      fingers  drain    gate     source   body
+charge       p     4       0.13   1        top      gate     vdd      top
+bottom       n     4       0.13   1        bottom   ckb      vss      vss
+cascode      n     2       0.13   1        gate     vdd      middle   vss
+down         n     2       0.13   1        middle   ckb      vss      vss
+hold         p     1       0.13   1        control  ck       vdd      vdd
+top          p     6       0.13   2        gate     control  top      top
+start        n     1       0.13   1        control  ck       bottom   vss
+follow       n     1       0.13   1        control  gate     bottom   vss
+input        n     6       0.13   2        bottom   gate     in       vss
+switch       n     {switch} 0.13  4        in       gate     out      vss
+boost        cap   {boost} {boost} 1       top      bottom
+"""
+
+# Logic gates of the decoder and DAC drive, with their nets in and out
+GATES = """
+# name       gate   wn     wp     inputs                output
+normal       nor2   0.3    1.2    test1 test0           normal
+hikeep       nand2  0.6    0.6    hi normal             hikeepb
+hiforce      nand2  0.6    0.6    test1 test0           hiforceb
+hi           nand2  0.6    0.6    hikeepb hiforceb      dh
+test1b       inv    0.3    0.6    test1                 test1b
+lokeep       nand2  0.6    0.6    lo normal             lokeepb
+loforce      nand2  0.6    0.6    test1b test0          loforceb
+lo           nand2  0.6    0.6    lokeepb loforceb      dl
+rdyb         inv    0.3    0.6    rdy                   rdyb
+rdy          nand2  0.6    0.6    rdyb normal           ready
+posb         nand2  0.6    0.6    ready dh              posb
+pos          inv    0.3    0.6    posb                  pos
+negb         nand2  0.6    0.6    ready dl              negb
+neg          inv    0.3    0.6    negb                  neg
+xpb          nand2  1      1      p2 pos                xpb
+xp           inv    1      2      xpb                   xp
+xnb          nand2  1      1      p2 neg                xnb
+xn           inv    1      2      xnb                   xn
+ypb          nand2  1      1      p2 posb               ypb
+yp           inv    1      2      ypb                   yp
+ynb          nand2  1      1      p2 negb               ynb
+yn           inv    1      2      ynb                   yn
+invt0        inv    0.3    0.6    trim0                 trimb0
+invt1        inv    0.3    0.6    trim1                 trimb1
+invt2        inv    0.3    0.6    trim2                 trimb2
+invt3        inv    0.3    0.6    trim3                 trimb3
+invt4        inv    0.3    0.6    trim4                 trimb4
+"""
+
+
+# ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
 # Counts of one side, as in spice/mdac1_array.spice
@@ -502,3 +692,475 @@ class Half:
         self.box("m3", self.right + 1.35, joint, self.right + 1.65, bottom)
         self.via(self.right + 1.5, joint, "m3", "tm2", {"m3": "v"})
         self.bottom_edge = joint - 0.5
+        self.spine_bottom = bottom
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+# Every row holds devices of one type side by side, their sources and drains
+# on Metal1 strips that run down into the channel below the row and their gates
+# on poly bars that run up into the channel above it. A channel holds one
+# Metal2 track per net and row (tracks of nets that do not overlap share a
+# level), and Metal3 risers at distinct places join a net's tracks across
+# channels. Net names are the schematic's, flattened with dots.
+
+SLOT      = 0.48               # Metal2 track pitch in a channel; vias of two nets stay 0.29 um apart
+RISE      = 0.60               # Metal3 riser pitch
+GAP_DEV   = 0.70               # between two devices of a row
+GAP_WELL  = 2.50               # between NWells on different nets
+TAP_EVERY = 14.0               # substrate and well taps at most this far apart
+
+
+class Item:
+    """One PCell in a row with the nets of its terminals.
+
+    A transistor's nets are (drain, gate, source), a tap's (well), a resistor's
+    (top, bottom). Its pins are (x, net, side, start), side "up" for a terminal
+    that runs into the channel above and "down" for one that runs below, start
+    the height in the row where its Metal1 begins.
+    """
+
+    def __init__(self, kind, nets, width=0.0, length=0.0, fingers=1, well=None):
+        self.kind, self.nets, self.width, self.length, self.fingers = kind, nets, width, length, fingers
+        self.well, self.x = well, 0.0
+        if kind in ("nmos", "pmos"):
+            self.span, self.height = fingers * (length + 0.38) + 0.30, width / fingers
+        elif kind == "ptap":
+            self.span, self.height = 0.78, 0.78
+        elif kind == "ntap":
+            self.span, self.height = 1.00, 0.78
+        elif kind == "cap":
+            self.span, self.height = width + 1.2, width + 3.7
+        else:
+            self.span, self.height = 0.50, length + 1.0
+
+    def pins(self):
+        if self.kind in ("nmos", "pmos"):
+            drain, gate, source = self.nets
+            pitch = self.length + 0.38
+            strips = [(self.x + 0.15 + i * pitch, source if i % 2 == 0 else drain, "down", 0.1)
+                      for i in range(self.fingers + 1)]
+            return strips + [(self.gate_x(), gate, "up", self.height + 0.33)]
+        if self.kind in ("ntap", "ptap"):
+            return [(self.x + self.span / 2, self.nets[0], "down", 0.3)]
+        if self.kind == "cap":
+            return [(self.x + 0.3, self.nets[1], "down", 2.8), (self.x + 1.82, self.nets[0], "down", 0.92)]
+        return [(self.x + 0.25, self.nets[1], "down", 0.6), (self.x + 0.25, self.nets[0], "up", self.length + 0.78)]
+
+    def gate_x(self):
+        pitch = self.length + 0.38
+        return self.x + 0.34 + self.length / 2 + (self.fingers - 1) * pitch / 2
+
+
+class Row:
+    """NMOS or PMOS items placed left to right in segments, with taps between them.
+
+    segments is a list of (x, groups), and a group is a list of items on one
+    well; a PMOS group gets its own NWell.
+    """
+
+    def __init__(self, kind, segments):
+        self.kind, self.items, self.wells = kind, [], []
+        tap = "ntap" if kind == "p" else "ptap"
+        for x, groups in segments:
+            for index, group in enumerate(groups):
+                well = group[0].well if kind == "p" else "vss"
+                x += GAP_WELL if index else 0.0
+                first, since = x, TAP_EVERY
+                for item in group + [None]:
+                    if item is None or since + item.span > TAP_EVERY:
+                        self.items.append(Item(tap, [well]))
+                        self.items[-1].x, since = x, 0.0
+                        x += self.items[-1].span + GAP_DEV
+                    if item is not None:
+                        item.x = x
+                        self.items.append(item)
+                        x += item.span + GAP_DEV
+                        since += item.span + GAP_DEV
+                self.wells.append((first, x - GAP_DEV, well))
+        self.tall = max(item.height for item in self.items)
+        self.y = 0.0
+
+    def pins(self):
+        return [pin for item in self.items for pin in item.pins()]
+
+    def top(self):
+        return self.y + self.tall + 0.60
+
+    def draw(self, drawing):
+        y = self.y
+        for item in self.items:
+            x = item.x
+            if item.kind in ("nmos", "pmos"):
+                drawing.pcell(item.kind, x, y, w=f"{item.width:.3f}u", l=f"{item.length:.3f}u", ng=str(item.fingers))
+                self.draw_gate(drawing, item)
+            elif item.kind == "ptap":
+                drawing.pcell("ptap1", x, y, w="0.78u", l="0.78u")
+            elif item.kind == "cap":
+                side = f"{item.width:.3f}u"
+                drawing.pcell("cmim", x + 0.6, y + 3.1, w=side, l=side)
+                drawing.box("tm1", x + 1.0, y + 0.1, x + 2.64, y + 4.3)
+                drawing.via(x + 1.82, y + 0.92, "m1", "tm1")
+                drawing.via(x + 0.3, y + 2.8, "m1", "m5")
+            elif item.kind == "ntap":
+                drawing.box("activ", x, y, x + 1.0, y + 0.78)
+                for cx in (x + 0.16, x + 0.5, x + 0.84):
+                    for cy in (y + 0.22, y + 0.56):
+                        drawing.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+                drawing.box("m1", x + 0.03, y + 0.09, x + 0.97, y + 0.69)
+            else:
+                drawing.pcell("rppd", x, y + 0.5, w="0.5u", l=f"{item.length:.3f}u")
+        if self.kind == "p":
+            for first, last, well in self.wells:
+                drawing.box("nwell", first - 0.4, y - 0.4, last + 0.4, y + self.tall + 0.4)
+
+    def draw_gate(self, drawing, item):
+        """Poly bar over the fingers' top ends, contacts and a Metal1 bar."""
+        y = self.y + item.height
+        pitch = item.length + 0.38
+        centres = [item.x + 0.34 + item.length / 2 + i * pitch for i in range(item.fingers)]
+        left = min(centres[0] - item.length / 2, centres[0] - 0.15)
+        right = max(centres[-1] + item.length / 2, centres[-1] + 0.15)
+        drawing.box("poly", left, y + 0.07, right, y + 0.55)
+        for cx in centres:
+            drawing.box("cont", cx - 0.08, y + 0.25, cx + 0.08, y + 0.41)
+        drawing.box("m1", centres[0] - 0.13, y + 0.20, centres[-1] + 0.13, y + 0.46)
+
+
+class Stack:
+    """Rows from bottom to top, with the channels between them routed.
+
+    Channel k lies below row k; channel len(rows) lies above the top row. fixed
+    lists risers that come from outside, as (net, x, channel, end) with end "top"
+    for a riser from the stack's top edge and "bottom" for one to its bottom edge.
+    """
+
+    def __init__(self, rows, bottom, fixed=(), blocked=(), ports=()):
+        self.rows, self.bottom, self.fixed, self.blocked, self.ports = rows, bottom, list(fixed), list(blocked), ports
+        self.channels = [{"top": {}, "bottom": {}} for _ in range(len(rows) + 1)]
+        for k, row in enumerate(rows):
+            for x, net, side, _ in row.pins():
+                group = self.channels[k]["top"] if side == "down" else self.channels[k + 1]["bottom"]
+                group.setdefault(net, []).append(x)
+        self.place_risers()
+        self.assign_levels()
+        self.place_rows()
+
+    def nets_channels(self):
+        where = {}
+        for k, channel in enumerate(self.channels):
+            for group in ("top", "bottom"):
+                for net in channel[group]:
+                    where.setdefault(net, []).append((k, group))
+        return where
+
+    def place_risers(self):
+        """Metal3 risers: from outside, to the ports, and between a net's tracks."""
+        self.risers, top = [], len(self.rows) + 1
+        taken = [(x, k + 0.5, k + 0.5) for x, k in self.blocked]
+        where = self.nets_channels()
+        for net, x in self.fixed:
+            k, group = max(where[net])
+            taken.append((x, k, top))
+            self.risers.append((net, x, k, top, "top"))
+            self.channels[k][group][net].append(x)
+        for net in self.ports:
+            if net not in where:
+                continue
+            k, group = min(where[net])
+            xs = self.channels[k][group][net]
+            x = self.free_place(sum(xs) / len(xs), -1, k, taken)
+            taken.append((x, -1, k))
+            self.risers.append((net, x, -1, k, "bottom"))
+            xs.append(x)
+        for net, places in sorted(where.items()):
+            if len(places) < 2:
+                continue
+            k0, k1 = min(k for k, _ in places), max(k for k, _ in places)
+            xs = [x for k, g in places for x in self.channels[k][g][net]]
+            x = self.free_place(sum(xs) / len(xs), k0, k1, taken)
+            taken.append((x, k0, k1))
+            self.risers.append((net, x, k0, k1, None))
+            for k, g in places:
+                self.channels[k][g][net].append(x)
+
+    def free_place(self, want, k0, k1, taken):
+        candidates = sorted((round(want / RISE) + i) * RISE for i in range(-400, 400))
+        for x in sorted(candidates, key=lambda c: abs(c - want)):
+            if all(abs(x - tx) >= RISE - 0.01 or t1 < k0 or t0 > k1 for tx, t0, t1 in taken):
+                return x
+        raise RuntimeError(f"no room for a riser near {want}")
+
+    def assign_levels(self):
+        """Tracks of a channel group by the left edge rule, top group from the top."""
+        for channel in self.channels:
+            for group in ("top", "bottom"):
+                levels = []
+                for net, xs in sorted(channel[group].items(), key=lambda kv: min(kv[1])):
+                    lo, hi = min(xs) - 0.25, max(max(xs) + 0.25, min(xs) + 0.55)
+                    for index, ends in enumerate(levels):
+                        if lo > ends + 0.45:
+                            levels[index] = hi
+                            break
+                    else:
+                        index = len(levels)
+                        levels.append(hi)
+                    channel[group][net] = (index, lo, hi, xs)
+                channel[group + "_count"] = len(levels)
+
+    def place_rows(self):
+        y = self.bottom
+        self.channel_y = []
+        for k, channel in enumerate(self.channels):
+            count = channel["top_count"] + channel["bottom_count"]
+            height = max(count * SLOT + 0.8, 1.2)
+            base = y
+            top = y + height
+            self.channel_y.append((base, top))
+            if k < len(self.rows):
+                self.rows[k].y = top + 0.3
+                y = self.rows[k].top()
+        self.top_edge = self.channel_y[-1][1]
+
+    def level_y(self, k, group, index):
+        base, top = self.channel_y[k]
+        return top - 0.4 - index * SLOT if group == "top" else base + 0.4 + index * SLOT
+
+    def draw(self, drawing):
+        for row in self.rows:
+            row.draw(drawing)
+        for k, row in enumerate(self.rows):
+            for x, net, side, start in row.pins():
+                if side == "down":
+                    y = self.level_y(k, "top", self.channels[k]["top"][net][0])
+                    drawing.box("m1", x - 0.08, y, x + 0.08, row.y + start)
+                else:
+                    y = self.level_y(k + 1, "bottom", self.channels[k + 1]["bottom"][net][0])
+                    drawing.box("m1", x - 0.08, row.y + start, x + 0.08, y)
+                drawing.via(x, y, "m1", "m2", {"m1": "v", "m2": "h"})
+        for k, channel in enumerate(self.channels):
+            for group in ("top", "bottom"):
+                for net, (index, lo, hi, xs) in channel[group].items():
+                    y = self.level_y(k, group, index)
+                    drawing.box("m2", lo, y - 0.1, hi, y + 0.1)
+        for net, x, k0, k1, end in self.risers:
+            ys = []
+            for k in range(max(k0, 0), min(k1, len(self.channels) - 1) + 1):
+                for group in ("top", "bottom"):
+                    if net in self.channels[k][group]:
+                        y = self.level_y(k, group, self.channels[k][group][net][0])
+                        ys.append(y)
+                        drawing.via(x, y, "m2", "m3", {"m2": "h", "m3": "v"})
+            if end == "top":
+                ys.append(self.top_edge)
+            elif end == "bottom":
+                ys.append(self.bottom)
+            drawing.box("m3", x - 0.15, min(ys) - 0.1, x + 0.15, max(ys) + 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Devices from the tables
+# ------------------------------------------------------------------------------
+
+def table(text, **values):
+    """The word lists of a whitespace table, without its comments."""
+    return [line.split() for line in text.format(**values).splitlines() if line.strip() and not line.startswith("#")]
+
+
+def gate_devices(name, kind, wn, wp, *nets):
+    """Transistors of an inverter, NAND or NOR gate."""
+    *ins, out = nets
+    wn, wp, mid = float(wn), float(wp), name + ".mid"
+    if kind == "inv":
+        return {name + ".n": ("n", wn, 0.13, 1, out, ins[0], "vss", "vss"),
+                name + ".p": ("p", wp, 0.13, 1, out, ins[0], "vdd", "vdd")}
+    if kind == "nand2":
+        return {name + ".na": ("n", wn, 0.13, 1, out, ins[0], mid, "vss"),
+                name + ".nb": ("n", wn, 0.13, 1, mid, ins[1], "vss", "vss"),
+                name + ".pa": ("p", wp, 0.13, 1, out, ins[0], "vdd", "vdd"),
+                name + ".pb": ("p", wp, 0.13, 1, out, ins[1], "vdd", "vdd")}
+    return {name + ".na": ("n", wn, 0.13, 1, out, ins[0], "vss", "vss"),
+            name + ".nb": ("n", wn, 0.13, 1, out, ins[1], "vss", "vss"),
+            name + ".pa": ("p", wp, 0.13, 1, mid, ins[0], "vdd", "vdd"),
+            name + ".pb": ("p", wp, 0.13, 1, out, ins[1], mid, "vdd")}
+
+
+def all_devices():
+    """Every device of the cell: name -> (type, w, l, fingers, nets...)."""
+    devices = {}
+    for name, kind, width, length, fingers, *nets in table(DEVICES):
+        devices[name] = (kind, float(width), float(length), int(fingers), *nets)
+    for boot, *terminals, switch, boost in table(BOOTSTRAPS):
+        local = dict(zip(("in", "out", "gate", "ck", "ckb"), terminals), vdd="vdd", vss="vss")
+        for name, kind, width, length, fingers, *nets in table(BOOTSTRAP, switch=switch, boost=boost):
+            nets = [local.get(net, boot + "." + net) for net in nets]
+            devices[boot + "." + name] = (kind, float(width), float(length), int(fingers), *nets)
+    for row in table(GATES):
+        devices.update(gate_devices(*row))
+    return devices
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Rows from the bottom up. Side p sits on the left, side n mirrors it on the
+# right, and ota1 is in the middle under the summing nodes. Letters of a pattern
+# stand for chunks of devices, X for a dummy finger whose terminals all sit on
+# one net, so that the pair and the first-stage loads are common-centroid.
+
+EDGE   = 100.0                 # half width of the transistor rows
+SINKS  = "XDABACBCDDCBCBADAACBDX"
+
+
+def floorplan(devices):
+    def item(name, fingers=None):
+        kind, width, length, total, *nets = devices[name]
+        fingers = fingers or total
+        kinds = {"n": "nmos", "p": "pmos"}
+        piece = Item(kinds.get(kind, kind), nets[:3] if kind in "np" else nets, width * fingers / total, length,
+                     fingers, nets[3] if kind == "p" else None)
+        piece.name = name
+        return piece
+
+    def pattern(letters, legend, size=1):
+        first = devices[legend["A"]]
+        items = []
+        for letter in letters:
+            if letter == "X":
+                kind, width, length, total, *nets = first
+                tie = nets[3]
+                items.append(Item({"n": "nmos", "p": "pmos"}[kind], [tie] * 3, width / total, length, 1,
+                                  tie if kind == "p" else None))
+            else:
+                items.append(item(legend[letter], size))
+        return items
+
+    def side(names, mirror):
+        names = [n.replace("{s}", "n" if mirror else "p").replace("{b}", "n" if mirror else "p") for n in names]
+        return names[::-1] if mirror else names
+
+    def row(kind, left, centre, right, centre_gap=0.0):
+        segments = []
+        if left:
+            segments.append((-EDGE, left))
+        if centre:
+            width = Row(kind, [(0.0, centre)]).items[-1].x + 1.0
+            segments.append((-width / 2, centre))
+        if right:
+            width = Row(kind, [(0.0, right)]).items[-1].x + 1.0
+            segments.append((EDGE - width, right))
+        return Row(kind, segments)
+
+    gates = [name for name in devices if "." in name and name.split(".")[0] in {g[0] for g in table(GATES)}]
+    logic_n = [item(n) for n in gates if devices[n][0] == "n"]
+    logic_p = [item(n) for n in gates if devices[n][0] == "p"]
+    cmfb = [g[0] for g in table(DEVICES) if g[0].startswith("s") and g[0][-1] in "np" and g[0] not in ("sump",)]
+    cmfb_n = [item(n) for n in cmfb if devices[n][0] == "n"]
+    cmfb_p = [item(n) for n in cmfb if devices[n][0] == "p"]
+
+    def switches_n(mirror):
+        s = "n" if mirror else "p"
+        names = [f"tg{s}{b}n" for b in range(5)] + [f"top{b}{s}" for b in range(5)] + [f"alo{s}", f"blo{s}", f"lb{s}", f"lf{s}"]
+        return [item(n) for n in (names[::-1] if mirror else names)]
+
+    def switches_p(mirror):
+        s = "n" if mirror else "p"
+        names = [f"tg{s}{b}p" for b in range(5)] + [f"ahi{s}", f"bhi{s}"]
+        return [item(n) for n in (names[::-1] if mirror else names)]
+
+    def boot_n(mirror):
+        s = "n" if mirror else "p"
+        names = [f"b{k}{s}.{d}" for k in ("in", "fb") for d in ("switch", "input", "bottom", "start", "follow", "cascode", "down")]
+        return [item(n) for n in (names[::-1] if mirror else names)]
+
+    def boot_p(mirror):
+        s = "n" if mirror else "p"
+        groups = [[item(f"b{k}{s}.charge"), item(f"b{k}{s}.top")] for k in ("in", "fb")]
+        groups.append([item(f"bin{s}.hold"), item(f"bfb{s}.hold")])
+        return groups[::-1] if mirror else groups
+
+    rows = [
+        row("n", None, [logic_n], None),
+        row("p", None, [logic_p], None),
+        row("n", [switches_n(False)], [[item("topp")] + cmfb_n + [item("resetn"), item("topn")]], [switches_n(True)]),
+        row("p", [switches_p(False)], [cmfb_p + [item("resetp")]], [switches_p(True)]),
+        row("n", [boot_n(False)], [[item("mb2"), item("mb3"), item("mr5a")]
+                                   + pattern(SINKS, {"A": "mspa", "B": "mspb", "C": "msna", "D": "msnb"})
+                                   + [item("mr5b")]], [boot_n(True)]),
+        row("n", None, [pattern("XABBAX", {"A": "m5p", "B": "m5n"}, 16)], None),
+        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}) + [item("rzn")]], None),
+        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"})
+                                 + pattern("ABBAABBA", {"A": "m7p", "B": "m7n"}, 4) + [item("mr7")]], boot_p(True)),
+        row("p", None, [pattern("XABBAABBAX", {"A": "mip", "B": "min"}), [item("mb0"), item("mb1"), item("mr6")]], None),
+        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 4) + [item("mt", 6), item("mt", 6)]
+                        + pattern("ABBAX", {"A": "m6p", "B": "m6n"}, 4)], None),
+    ]
+    def measured(groups):
+        return Row("n", [(0.0, groups)]).items[-1].x + 1.0
+
+    def caps(left, middle_left, middle_right, right):
+        return Row("n", [(-EDGE + 8, left), (-5.0 - measured(middle_left), middle_left),
+                         (5.0, middle_right), (EDGE - 8 - measured(right), right)])
+
+    rows.append(caps([[item("bfbp.boost")]], [[item("crp2"), item("crp"), item("cmp")]],
+                     [[item("cmn"), item("crn"), item("crn2")]], [[item("bfbn.boost")]]))
+    rows.append(caps([[item("binp.boost")]], [[item("ccp")]], [[item("ccn")]], [[item("binn.boost")]]))
+    drawn = {}
+    for row_ in rows:
+        for piece in row_.items:
+            if piece.kind not in ("ntap", "ptap") and getattr(piece, "name", None):
+                drawn[piece.name] = drawn.get(piece.name, 0) + piece.fingers
+    missing = {name: (drawn.get(name, 0), devices[name][3]) for name in devices if drawn.get(name, 0) != devices[name][3]}
+    assert not missing, f"devices not drawn in full: {missing}"
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+PORTS = ("vdd vss vinp vinn outp outn loopp loopn cms cmc sump sumn gfp gfn vrefp vrefn vcm vcmi ib "
+         "trim4 trim3 trim2 trim1 trim0 test1 test0 p1 p1b p1e p1eb p2 p2b hi lo rdy dh dl").split()
+
+
+def build(path):
+    drawing = Drawing("mdac1_core")
+    rows = floorplan(all_devices())
+    probe = [Half(Drawing("probe"), side, 0.0, 0.0) for side in "pn"]
+    spines = []
+    for half in probe:
+        half.draw()
+        for name, levels in half.spines.items():
+            u = half.right + 1.5 if name == "sum" else half.spine_u(name)
+            spines.append((half.net(name), half.x(u)))
+        spines.append(("vss", half.x(10.5 * PITCH)))
+    blocked = [(x, k) for k, row in enumerate(rows) for item in row.items if item.kind == "cap"
+               for x in [item.x - 0.5 + 0.3 * i for i in range(int((item.span + 1.0) / 0.3) + 1)]]
+
+    stack = Stack(rows, 0.0, spines, blocked, PORTS)
+    stack.draw(drawing)
+    bottom = stack.top_edge + 7.0
+    halves = [Half(drawing, side, 0.0, bottom) for side in "pn"]
+    for half in halves:
+        half.draw()
+        for name in half.spines:
+            u = half.right + 1.5 if name == "sum" else half.spine_u(name)
+            drawing.box("m3", half.x(u) - 0.15, stack.top_edge - 0.1, half.x(u) + 0.15, half.spine_bottom + 0.3)
+        x = half.x(10.5 * PITCH)
+        y = half.centres[-1] - HALF_PLATE - BUS / 2
+        drawing.via(x, y, "m3", "m5")
+        drawing.box("m3", x - 0.15, stack.top_edge - 0.1, x + 0.15, y)
+    for net, x, k0, k1, end in stack.risers:
+        if end == "bottom":
+            drawing.label("m3", net, x, stack.bottom + 0.1)
+    unused = [net for net in PORTS if net not in {r[0] for r in stack.risers if r[4] == "bottom"}]
+    for index, net in enumerate(unused):
+        x = EDGE + 2.0 + index * RISE
+        drawing.box("m3", x - 0.15, stack.bottom, x + 0.15, stack.bottom + 1.0)
+        drawing.label("m3", net, x, stack.bottom + 0.1)
+    drawing.write(path)
+    return drawing, stack, halves
+
+
+if __name__ == "__main__":
+    build(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "mdac1_core.gds"))
