@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 include mk/logic.mk
 
-.PHONY: all setup arrays sim test unit signoff clean
+.PHONY: all setup arrays layout sim test unit signoff clean
 
 all: rtl
 
@@ -27,6 +28,15 @@ arrays:
 	$(PYTHON) tools/mdac_arrays.py
 
 # ------------------------------------------------------------------------------
+# Stage-1 layout
+# ------------------------------------------------------------------------------
+# The Python that carries the klayout module draws it from the kit's PCells.
+layout: build/gds/mdac1_core.gds
+
+build/gds/mdac1_core.gds: layout/mdac1_core.py
+	$(KLAYOUT_PYTHON) layout/mdac1_core.py
+
+# ------------------------------------------------------------------------------
 # Converter at the typical corner
 # ------------------------------------------------------------------------------
 sim: setup rtl
@@ -41,7 +51,7 @@ unit: setup
 
 test: setup rtl unit logic-test signoff
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done

@@ -221,8 +221,10 @@ MAIN_ROWS = 9                  # main rows above and again below the bank rows
 BANK_ROWS = 3
 GAP       = 0.30               # plate to channel shield
 TRACK     = 0.41               # Metal2 track pitch in a channel
+WIDE      = 0.85               # pitch of the summing node's lines and tracks and their guards
 OUTER     = 8.4                # channel between bank and main rows, past the extractor's reach
 INNER     = 0.93               # gap between bank rows, TopMetal1 pads 1.64 apart
+MAIN      = 3.40               # channel between main rows, Cs and Cf tracks 1.5 um apart
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -376,7 +378,7 @@ def unit_nets(kind):
     """Top net, bottom net and stub of a main-row unit."""
     if kind == "dummy":
         return ("vss", "vss", "")
-    return ("sum", "s" + kind, "down")
+    return ("sum", "s" + kind, "up" if kind == "f" else "down")
 
 
 def domino_nets(entry, number, d):
@@ -400,7 +402,11 @@ def domino_nets(entry, number, d):
 
 
 def plan_rows():
-    """Rows from top to bottom as (kind, units, channel height below)."""
+    """Rows from top to bottom as (kind, units).
+
+    The first main row below the bank rows wires its Cf plates down too, since
+    the bank's column lines fill the channel above it.
+    """
     main, bank = plan_main(), plan_bank()
     rows = [("ring", [("vss", "vss", "")] * COLUMNS)]
     for r in range(MAIN_ROWS):
@@ -414,7 +420,10 @@ def plan_rows():
             units += domino_nets(entry, counters[entry] - 1, d)
         rows.append(("bank", units))
     for r in range(MAIN_ROWS, 2 * MAIN_ROWS):
-        rows.append(("main", [unit_nets(kind) for kind in main[r]]))
+        units = [unit_nets(kind) for kind in main[r]]
+        if r == MAIN_ROWS:
+            units = [(top, bottom, "down" if stub else stub) for top, bottom, stub in units]
+        rows.append(("main", units))
     rows.append(("ring", [("vss", "vss", "")] * COLUMNS))
     return rows
 
@@ -423,29 +432,33 @@ TRACK_ORDER = ["sf", "sa", "sb", "t4", "t3", "t2", "t1", "t0", "q2", "sum"]
 
 
 def plan_channels(rows):
-    """Each channel below a row but the last as (tracks, height, kind).
+    """Each channel below a row but the last as (tracks, height, kind, split).
 
-    Tracks are listed top to bottom. A main channel carries the bottom-plate
-    tracks of the row above it under vss shields on Metal4 and Metal5. The bank
-    rows lie close together and carry no tracks between them; their column
-    lines end in the tall channels above and below them, where the tracks sit
-    under a Metal4 shield and between vss guards, far from the bank plates.
+    Tracks are listed top to bottom; the first split of them sit at the top of
+    the channel and the rest at its bottom. A main channel carries the Cs tracks
+    of the row above it and, apart at its bottom, the Cf track of the row below,
+    under a vss shield on Metal4. The bank rows lie close together and carry no
+    tracks between them; their column lines end in the tall channels above and
+    below them, where the tracks sit under a Metal4 shield between vss guards,
+    far from the bank plates.
     """
     channels = []
     bank_units = [u for kind, units in rows if kind == "bank" for u in units]
     for above, below in zip(rows, rows[1:]):
         upper = sorted({u[1] for u in above[1] if u[2] == "down"}, key=TRACK_ORDER.index)
+        lower = sorted({u[1] for u in below[1] if u[2] == "up"}, key=TRACK_ORDER.index)
         if above[0] == below[0] == "bank":
-            channels.append(([], INNER, "inner"))
+            channels.append(([], INNER, "inner", 0))
         elif below[0] == "bank":
             bits = sorted({u[1] for u in bank_units if u[2] == "up"}, key=TRACK_ORDER.index)
-            channels.append((upper + ["vss"] + bits + ["vss"], OUTER, "over"))
+            tracks = upper + ["vss"] + bits + ["vss"]
+            channels.append((tracks, OUTER, "over", len(tracks)))
         elif above[0] == "bank":
-            lower = sorted({u[1] for u in bank_units if u[2] == "down"}, key=TRACK_ORDER.index, reverse=True)
-            tracks = ["vss"] + [x for name in lower for x in (name, "vss")]
-            channels.append((tracks, OUTER, "under"))
+            tracks = ["vss", "sum", "vss", "sf", "vss"]
+            channels.append((tracks, OUTER, "under", 0))
         else:
-            channels.append((upper, TRACK * 4 + 1.0, "main"))
+            upper = [name for name in upper if name not in lower]
+            channels.append((upper + lower, MAIN, "main", len(upper)))
     return channels
 
 
@@ -527,16 +540,15 @@ class Half:
                 assert left[0] == right[0], "a domino joins top plates of one net"
                 middle = (2 * d + 0.5) * PITCH
                 self.box("tm1", 2 * d * PITCH - HALF_PAD, y - HALF_PAD, (2 * d + 1) * PITCH + HALF_PAD, y + HALF_PAD)
-                reach = HALF_PLATE + GAP + 0.1 if left[0] == "vss" else HALF_PLATE
+                reach = HALF_PLATE + GAP + 0.3 if left[0] == "vss" else HALF_PLATE
                 self.box("m5", middle - STRIP / 2, y - reach, middle + STRIP / 2, y + reach)
                 self.box("m5", middle - LANDING / 2, y - LANDING / 2, middle + LANDING / 2, y + LANDING / 2)
                 self.via(middle, y, "m5", "tm1")
                 if left[0] == "sum":
                     self.via(middle, y, "tm1", "tm2")
                 if left[1] == "vss":
-                    for c, sign in ((2 * d, -1), (2 * d + 1, 1)):
-                        edge = c * PITCH + sign * HALF_PLATE
-                        self.box("m5", edge, y - 0.5, edge + sign * ((PITCH - PLATE - SHIELD) / 2 + 0.05), y + 0.5)
+                    self.box("m5", 2 * d * PITCH, y - 0.5, (2 * d + 1) * PITCH, y + 0.5)
+                    self.via(middle, y - reach + 0.2, "m4", "m5")
             if kind == "main":
                 first = min(c for c, u in enumerate(units) if u[0] == "sum") * PITCH
                 self.box("tm2", first - 1.0, y - 1.0, self.right + 2.5, y + 1.0)
@@ -554,38 +566,28 @@ class Half:
         if vertical:
             self.box("m5", u - 0.5, y + vertical * HALF_PLATE, u + 0.5, y + vertical * reach)
 
-    # shields between dominoes and in the channels of the main rows
+    # Metal4 shields over the tracks of every channel but the bank's inner gaps
     def draw_shields(self):
-        for r in range(1, len(self.rows) - 1):
-            y = self.centres[r]
-            if self.rows[r][0] == "bank":
+        for r, (tracks, height, kind, split) in enumerate(self.channels):
+            if kind in ("inner", "main"):
                 continue
-            for k in range(-1, COLUMNS // 2):
-                u = (2 * k + 1.5) * PITCH
-                self.box("m5", u - SHIELD / 2, y - HALF_PLATE - GAP - 0.1, u + SHIELD / 2, y + HALF_PLATE + GAP + 0.1)
-        for r, (tracks, height, kind) in enumerate(self.channels):
             top = self.centres[r] - HALF_PLATE - GAP
             bottom = self.centres[r + 1] + HALF_PLATE + GAP
-            if kind == "main":
-                for layer in ("m5", "m4"):
-                    self.box(layer, self.left + 0.01, bottom, self.right - 0.01, top)
-                for u in (self.left + 0.6, self.right - 0.6):
-                    for y in (bottom + 0.3, top - 0.3):
-                        self.via(u, y, "m4", "m5")
-            elif kind in ("over", "under"):
+            if kind in ("over", "under"):
                 levels = [y for _, y in self.track_levels(r)]
-                self.box("m4", self.left + 0.01, min(levels) - 0.4, self.right - 0.01, max(levels) + 0.4)
-                for u in (self.left + 0.6, self.right - 0.6):
-                    self.via(u, (min(levels) + max(levels)) / 2, "m4", "m5")
+                top, bottom = max(levels) + 0.4, min(levels) - 0.4
+            self.box("m4", self.left + 0.01, bottom, self.right - 0.01, top)
+            for u in (self.left + 0.6, self.right - 0.6):
+                self.via(u, (top + bottom) / 2, "m4", "m5")
 
     def track_levels(self, r):
         """The y of every track of channel r, top to bottom."""
-        tracks, height, kind = self.channels[r]
+        tracks, height, kind, split = self.channels[r]
         top = self.centres[r] - HALF_PLATE - GAP - 0.3
         bottom = self.centres[r + 1] + HALF_PLATE + GAP + 0.3
-        if kind == "under":
-            return [(name, bottom + 0.1 + TRACK * (len(tracks) - 1 - i)) for i, name in enumerate(tracks)]
-        return [(name, top - 0.1 - TRACK * i) for i, name in enumerate(tracks)]
+        pitch = WIDE if kind == "under" else TRACK
+        return ([(name, top - 0.1 - pitch * i) for i, name in enumerate(tracks[:split])]
+                + [(name, bottom + 0.1 + pitch * (len(tracks) - 1 - i)) for i, name in enumerate(tracks) if i >= split])
 
     # channels: stubs from the main plates and the Metal2 tracks
     def draw_channels(self):
@@ -593,11 +595,13 @@ class Half:
         for r in range(len(self.channels)):
             levels = self.track_levels(r)
             level = {name: y for name, y in levels if name != "vss"}
-            if self.rows[r][0] == "main":
-                for c, unit in enumerate(self.rows[r][1]):
-                    if unit[2] != "down":
+            for row, edge, stub in ((r, -1, "down"), (r + 1, 1, "up")):
+                if self.rows[row][0] != "main":
+                    continue
+                for c, unit in enumerate(self.rows[row][1]):
+                    if unit[2] != stub:
                         continue
-                    u, plate = c * PITCH, self.centres[r] - (HALF_PLATE - 0.25)
+                    u, plate = c * PITCH, self.centres[row] + edge * (HALF_PLATE - 0.25)
                     self.via(u, plate, "m3", "m5", {"m3": "v"})
                     self.box("m3", u - 0.1, plate, u + 0.1, level[unit[1]])
                     self.via(u, level[unit[1]], "m2", "m3", {"m2": "h", "m3": "v"})
@@ -637,11 +641,12 @@ class Half:
                 if not nets:
                     continue
                 lines = ["vss"] + [x for name in nets for x in (name, "vss")] if direction == "down" else ["vss"] + nets + ["vss"]
-                first = c * PITCH - TRACK * (len(lines) - 1) / 2
+                pitch = WIDE if lines == ["vss", "sum", "vss"] else TRACK
+                first = c * PITCH - pitch * (len(lines) - 1) / 2
                 target = self.levels[channel]
                 edge = self.centres[bank[0]] + HALF_PLATE if direction == "up" else self.centres[bank[-1]] - HALF_PLATE
                 for i, name in enumerate(lines):
-                    u = first + TRACK * i
+                    u = first + pitch * i
                     rows = [r for r, unit in units if unit[1] == name and unit[2] == direction]
                     if name == "vss":
                         far = [y for n, y in self.track_levels(channel) if n == "vss"]
