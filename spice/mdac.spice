@@ -4,6 +4,8 @@
 * ps is the sampling phase and pa the amplifying one, so odd and even stages
 * take p1 and p2 in opposite order.
 
+.include gates.spice
+
 .subckt mdac vdd vss vinp vinn outp outn vrefp vrefn vcm vcmi ib
 + ps psb pse pseb pa pab hi lo rdy
 

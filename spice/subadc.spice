@@ -10,6 +10,8 @@
 * which matters because the residue at the input collapses once the previous
 * stage leaves its amplify phase.
 
+.include gates.spice
+
 * ------------------------------------------------------------------------------
 * One comparator with its sampled threshold
 * ------------------------------------------------------------------------------
