@@ -69,9 +69,11 @@ vacp     acp         0      dc 0 ac 0.5
 vacn     acn         0      dc 0 ac 0.5 180
 
 * ------------------------------------------------------------------------------
-* Hold of the common-mode control node, 1 Tohm
+* Hold of the common-mode control node
 * ------------------------------------------------------------------------------
-rhcm     cmc         hcm    1e12
+* 1 Gohm outweighs the open switches' leakage, so the hold sets the control
+* node itself and the bisection stays within the supply.
+rhcm     cmc         hcm    1g
 vhcm     hcm         0      0.75
 
 .control
@@ -79,9 +81,9 @@ set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn) v(cmc) v(vcm)
 
 * bisection on the control node's hold until the outputs sit at vcm
-set lo = -60
-set hi = 60
-repeat 24
+set lo = 0.2
+set hi = 1.2
+repeat 14
   let mid = ($lo + $hi) / 2
   alter vhcm dc = $&mid
   op
