@@ -224,6 +224,7 @@ TRACK     = 0.41               # Metal2 track pitch in a channel
 WIDE      = 0.85               # pitch of the summing node's lines and tracks and their guards
 OUTER     = 8.4                # channel between bank and main rows, past the extractor's reach
 INNER     = 0.93               # gap between bank rows, TopMetal1 pads 1.64 apart
+APRON     = 1.0               # outer bank plates grown into their channels
 MAIN      = 3.40               # channel between main rows, Cs and Cf tracks 1.5 um apart
 
 # ------------------------------------------------------------------------------
@@ -535,6 +536,7 @@ class Half:
                     self.draw_ring_unit(c, y, vertical)
             if kind == "ring":
                 continue
+            self.draw_apron(r)
             for d in range(COLUMNS // 2):
                 left, right = units[2 * d], units[2 * d + 1]
                 assert left[0] == right[0], "a domino joins top plates of one net"
@@ -544,6 +546,7 @@ class Half:
                 self.box("m5", middle - STRIP / 2, y - reach, middle + STRIP / 2, y + reach)
                 self.box("m5", middle - LANDING / 2, y - LANDING / 2, middle + LANDING / 2, y + LANDING / 2)
                 self.via(middle, y, "m5", "tm1")
+                self.box("tm1", middle - 0.95, y - 0.95, middle + 0.95, y + 0.95)
                 if left[0] == "sum":
                     self.via(middle, y, "tm1", "tm2")
                 if left[1] == "vss":
@@ -552,6 +555,25 @@ class Half:
             if kind == "main":
                 first = min(c for c, u in enumerate(units) if u[0] == "sum") * PITCH
                 self.box("tm2", first - 1.0, y - 1.0, self.right + 2.5, y + 1.0)
+
+    def draw_apron(self, r):
+        """Bottom plates of the outer bank rows, grown away from the bank.
+
+        The middle nodes' pads would otherwise fringe onto the open channel and
+        the substrate beyond it; grown plates take that fringe on the pair's own
+        plates instead.
+        """
+        bank = [i for i, row in enumerate(self.rows) if row[0] == "bank"]
+        if r not in (bank[0], bank[-1]):
+            return
+        sign = 1 if r == bank[0] else -1
+        y = self.centres[r] + sign * HALF_PLATE
+        for c in range(COLUMNS):
+            u = c * PITCH
+            self.box("m5", u - HALF_PLATE, y - sign * 0.1, u + HALF_PLATE, y + sign * APRON)
+            if c % 2 == 0:
+                middle = u + PITCH / 2
+                self.box("m5", middle - STRIP / 2, y - sign * 0.1, middle + STRIP / 2, y + sign * APRON)
 
     def draw_ring_unit(self, c, y, vertical):
         """A dummy unit of the ring, both plates on the vss buses beside it."""
