@@ -546,7 +546,6 @@ class Half:
                 self.box("m5", middle - STRIP / 2, y - reach, middle + STRIP / 2, y + reach)
                 self.box("m5", middle - LANDING / 2, y - LANDING / 2, middle + LANDING / 2, y + LANDING / 2)
                 self.via(middle, y, "m5", "tm1")
-                self.box("tm1", middle - 0.95, y - 0.95, middle + 0.95, y + 0.95)
                 if left[0] == "sum":
                     self.via(middle, y, "tm1", "tm2")
                 if left[1] == "vss":
