@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 include mk/logic.mk
 
-.PHONY: all setup arrays layout sim test unit signoff clean
+.PHONY: all setup arrays layout sim test unit signoff crossings clean
 
 all: rtl
 
@@ -53,8 +53,14 @@ test: setup rtl unit logic-test signoff
 
 signoff: rtl layout
 	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	    case $$config in *.limits.toml|*/crossings.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Stage-1 benches at the crossings of the ranges, a record outside CI
+# ------------------------------------------------------------------------------
+crossings: rtl layout
+	$(SIGNOFF) run signoff/crossings.toml -j 2
 
 clean:
 	rm -rf build
