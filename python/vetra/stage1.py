@@ -1,15 +1,16 @@
 # ==============================================================================
 # stage1.py    Stage-1 decks with forced decisions and trim words
 # ==============================================================================
-"""Each conversion carries its own input, trim word and TEST code. Pins change
-5 ns into the tracking phase, and the residue is read 2 ns before the amplify
-phase ends at the next CLK rising edge."""
+"""Each conversion carries its own input, trim word and TEST code. The run
+starts with every node at 0 V and a supply ramp, and the clock starts when the
+ramp ends. Pins change 5 ns into the tracking phase, and the residue is read
+2 ns before the amplify phase ends at the next CLK rising edge."""
 
 from dataclasses import dataclass
 
 from . import bench, spicedata
 
-START     = 2e-9
+RAMP      = 200e-9
 SETTLE_IN = 5e-9
 READ_BACK = 2e-9
 WARM_UP   = 4
@@ -24,40 +25,57 @@ class Conversion:
     test: str
 
 
-def change_time(n):
-    return START + n * bench.PERIOD + SETTLE_IN
+@dataclass
+class Plan:
+    """Every conversion of a run, warm-up first, and how the run starts."""
+
+    conversions: list
+    warm_up: int
+    ramp: float             # supply ramp from 0 V, or 0 for an operating point
 
 
-def read_time(n):
-    return START + (n + 1) * bench.PERIOD - READ_BACK
+def start(ramp=RAMP):
+    """First CLK rising edge, 2 ns after the ramp ends."""
+    return ramp + 2e-9
 
 
-def _pwl(values, scale="{vdd}"):
-    points = [f"0 {values[0]}"]
+def change_time(n, ramp=RAMP):
+    return start(ramp) + n * bench.PERIOD + SETTLE_IN
+
+
+def read_time(n, ramp=RAMP):
+    return start(ramp) + (n + 1) * bench.PERIOD - READ_BACK
+
+
+def _pwl(values, ramp):
+    """Levels per conversion; with a ramp the first rises from 0 V with the supply."""
+    points = [f"0 0", f"{ramp:.6g} {values[0]}"] if ramp else [f"0 {values[0]}"]
     for n in range(1, len(values)):
         if values[n] != values[n - 1]:
-            at = change_time(n)
+            at = change_time(n, ramp)
             points += [f"{at:.6g} {values[n - 1]}", f"{at + 200e-12:.6g} {values[n]}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def body(conversions, vcm=0.6):
+def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
     """Bench lines for a list of conversions, warm-up included."""
-    plan = [conversions[0]] * WARM_UP + list(conversions)
-    lines = bench.supplies(bench.VCMI) + bench.clock(delay=START)
+    plan = Plan([conversions[0]] * warm_up + list(conversions), warm_up, ramp)
+    every = plan.conversions
+    lines = bench.supplies(bench.VCMI, ramp=ramp) + bench.clock(delay=start(ramp))
     lines += ["* Input through 100 ohm per side",
-              f"vinp_source vinp_board 0 {_pwl([f'{vcm + c.vin / 2:.6f}' for c in plan])}", "rinp vinp_board vinp 100",
-              f"vinn_source vinn_board 0 {_pwl([f'{vcm - c.vin / 2:.6f}' for c in plan])}", "rinn vinn_board vinn 100"]
+              f"vinp_source vinp_board 0 {_pwl([f'{vcm + c.vin / 2:.6f}' for c in every], ramp)}", "rinp vinp_board vinp 100",
+              f"vinn_source vinn_board 0 {_pwl([f'{vcm - c.vin / 2:.6f}' for c in every], ramp)}", "rinn vinn_board vinn 100"]
     lines += ["* Trim and test pins, each through 1 kohm"]
     for bit in range(5):
-        lines += [f"vtrim{bit}_source trim{bit}_board 0 {_pwl(['{vdd}' if c.trim >> bit & 1 else '0' for c in plan])}",
+        lines += [f"vtrim{bit}_source trim{bit}_board 0 {_pwl(['{vdd}' if c.trim >> bit & 1 else '0' for c in every], ramp)}",
                   f"rtrim{bit} trim{bit}_board trim{bit} 1k"]
     for bit, name in ((1, "test1"), (0, "test0")):
-        lines += [f"v{name}_source {name}_board 0 {_pwl(['{vdd}' if TEST[c.test] >> bit & 1 else '0' for c in plan])}",
+        lines += [f"v{name}_source {name}_board 0 {_pwl(['{vdd}' if TEST[c.test] >> bit & 1 else '0' for c in every], ramp)}",
                   f"r{name} {name}_board {name} 1k"]
-    # Stage-1 gains agree within 0.001 % between reltol 1e-3 with trap and
-    # 1e-4 with gear, and the former runs 1.7 times faster.
-    lines += [".option reltol=1e-3 method=trap"]
+    # Gear at reltol 1e-3 with a 1 ns largest step reads spans within 0.001 %
+    # of gear at 1e-4, in a third of the time. Trap at 1e-3 read the gains
+    # 0.02 % high at tt and scattered them by 0.02 % at ss_cold.
+    lines += [".option reltol=1e-3 method=gear"]
     lines += ["xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias trim4 trim3 trim2 trim1 trim0 test1 test0",
               "+ o1p o1n d1h d1l stage1_fixture"]
     return lines, plan
@@ -65,15 +83,16 @@ def body(conversions, vcm=0.6):
 
 def control(plan, name, before=()):
     """One transient over the plan, writing the residue to name.txt."""
-    stop = read_time(len(plan) - 1) + 1e-9
-    return [*before, "save v(o1p) v(o1n)", f"tran 0.2n {stop:.6g}", f"wrdata {name}.txt v(o1p) v(o1n)"]
+    stop = read_time(len(plan.conversions) - 1, plan.ramp) + 1e-9
+    return [*before, "save v(o1p) v(o1n)", f"tran 0.2n {stop:.6g} 0 1n" + " uic" * bool(plan.ramp),
+            f"wrdata {name}.txt v(o1p) v(o1n)"]
 
 
 def residues(path, plan):
     """Residue of every conversion of the plan after the warm-up, in V."""
     table = spicedata.read_table(path, ["o1p", "o1n"])
-    return [spicedata.value_at(table["o1p"], read_time(n)) - spicedata.value_at(table["o1n"], read_time(n))
-            for n in range(WARM_UP, len(plan))]
+    times = [read_time(n, plan.ramp) for n in range(plan.warm_up, len(plan.conversions))]
+    return [spicedata.value_at(table["o1p"], time) - spicedata.value_at(table["o1n"], time) for time in times]
 
 
 def deck(env, title, lines, control_lines):
