@@ -13,6 +13,12 @@ from pathlib import Path
 
 UNIT = "w=1.15u l=1.15u"
 
+# Quarter units added to stage 1's Cf, each four units in series. They centre
+# the trim span on 4.015 % over the corners and seeds (vetra-mdac architecture,
+# section 4 rule 3). Read the span again on the extraction at tt, ss_cold and
+# ff_hot, and set this anew if it moved.
+CF_QUARTER_UNITS = 1
+
 
 def mos(name, drain, gate, source, body, kind, width, length="0.13u"):
     """One kit transistor with single-finger junction areas."""
@@ -35,10 +41,11 @@ def side(name, s, sizes, bank_bits, quarters):
     lines += [f"* Cs half A, {sizes['a']} units"] + units(f"ca{s}", f"sum{s}", f"sa{s}", sizes["a"])
     lines += [f"* Cs half B, {sizes['b']} units"] + units(f"cb{s}", f"sum{s}", f"sb{s}", sizes["b"])
     lines += [f"* Cf, {sizes['f']} units"] + units(f"cf{s}", f"sum{s}", f"sf{s}", sizes["f"])
-    if quarters:
+    for k in range(quarters):
+        q, x = (f"q{s}{k}_", f"xcq{s}{k}_") if k else (f"q{s}", f"xcq{s}")
         lines += ["* Cf trim, a quarter unit as four units in series"]
-        lines += [f"xcq{s}0 q{s}1 sum{s} cap_cmim {UNIT}", f"xcq{s}1 q{s}1 q{s}2 cap_cmim {UNIT}",
-                  f"xcq{s}2 q{s}3 q{s}2 cap_cmim {UNIT}", f"xcq{s}3 q{s}3 sf{s} cap_cmim {UNIT}"]
+        lines += [f"{x}0 {q}1 sum{s} cap_cmim {UNIT}", f"{x}1 {q}1 {q}2 cap_cmim {UNIT}",
+                  f"{x}2 {q}3 {q}2 cap_cmim {UNIT}", f"{x}3 {q}3 sf{s} cap_cmim {UNIT}"]
     for bit in range(bank_bits):
         lines += [f"* Trim bit {bit}, {2 ** bit} series pairs joined at their top plates"]
         for pair in range(2 ** bit):
@@ -125,11 +132,13 @@ BACKEND = {"a": 19, "b": 18, "f": 37,
 
 
 def main():
+    if not 0 <= CF_QUARTER_UNITS <= 3:
+        raise SystemExit(f"CF_QUARTER_UNITS = {CF_QUARTER_UNITS}: four or more quarter units make a whole unit of Cf")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "spice"))
     args = parser.parse_args()
     out = Path(args.out)
-    (out / "mdac1_array.spice").write_text(array("mdac1_array", "Stage-1 capacitor array, trim bank and switches", STAGE1, 5, 1, "p1e", True))
+    (out / "mdac1_array.spice").write_text(array("mdac1_array", "Stage-1 capacitor array, trim bank and switches", STAGE1, 5, CF_QUARTER_UNITS, "p1e", True))
     (out / "mdac_array.spice").write_text(array("mdac_array", "Stage 2-6 capacitor array and switches", BACKEND, 0, 0, "pse", False))
 
 
