@@ -58,8 +58,13 @@ def _pwl(values, ramp):
 
 
 def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
-    """Bench lines for a list of conversions, warm-up included."""
-    plan = Plan([conversions[0]] * warm_up + list(conversions), warm_up, ramp)
+    """Bench lines for a list of conversions after a warm-up.
+
+    The warm-up repeats the first two conversions in turn, so the first one
+    read follows the same residue as it does later in the run."""
+    if warm_up % 2 or len(conversions) < 2:
+        raise ValueError("the warm-up must be even and the run at least two conversions")
+    plan = Plan([conversions[n % 2] for n in range(warm_up)] + list(conversions), warm_up, ramp)
     every = plan.conversions
     lines = bench.supplies(bench.VCMI, ramp=ramp) + bench.clock(delay=start(ramp))
     lines += ["* Input through 100 ohm per side",
