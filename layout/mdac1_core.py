@@ -18,7 +18,9 @@ import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev
 # ------------------------------------------------------------------------------
 # Sizes and nets as in spice/ota1.spice, spice/bootstrap.spice,
 # spice/mdac1_array.spice and spice/mdac1_core.spice. w is the total width in
-# um, fingers the number the layout draws. Nets are the schematic's, shortened.
+# um, fingers the number the layout draws, so that a finger lies on the 5 nm
+# grid (a width off it is rounded, within LVS's 1 %). Nets are the
+# schematic's, shortened.
 # A capacitor lists its top and bottom plates, a resistor its two ends.
 
 DEVICES = """
@@ -26,36 +28,39 @@ DEVICES = """
 # ota1, bias
 mb0          p     8       1      1        ib       ib       vdd      vdd
 mb1          p     8       1      1        vbnc     ib       vdd      vdd
-mb2          n     4       2      1        vbnc     vbnc     nb       vss
-mb3          n     0.7     1      1        nb       vbnc     vss      vss
+mb2          n     16      1      4        vbnc     vbnc     nb       vss
+mb3          n     1.5     1      1        nb       vbnc     vss      vss
 # ota1, first stage
-mt           p     96      1      12       tail     ib       vdd      vdd
+mt           p     96      1      16       tail     ib       vdd      vdd
 mip          p     32      0.5    4        dp       sumn     tail     tail
 min          p     32      0.5    4        dn       sump     tail     tail
-mcp          p     16      0.3    4        o1p      vss      dp       vdd
-mcn          p     16      0.3    4        o1n      vss      dn       vdd
-mncp         n     24      2      4        o1p      vbnc     sp       vss
-mncn         n     24      2      4        o1n      vbnc     sn       vss
+mcp          p     48      0.3    8        o1p      vss      dp       vdd
+mcn          p     48      0.3    8        o1n      vss      dn       vdd
+mncp         n     96      1      16       o1p      vbnc     sp       vss
+mncn         n     96      1      16       o1n      vbnc     sn       vss
 mspa         n     4.375   0.8    5        sp       o1p      vss      vss
 mspb         n     4.375   0.8    5        sp       o1n      vss      vss
 msna         n     4.375   0.8    5        sn       o1p      vss      vss
 msnb         n     4.375   0.8    5        sn       o1n      vss      vss
 # ota1, second stage and compensation
-m5p          n     28      0.8    32       outp     o1p      vss      vss
-m5n          n     28      0.8    32       outn     o1n      vss      vss
-m6p          p     128     1      16       outp     ib       vdd      vdd
-m6n          p     128     1      16       outn     ib       vdd      vdd
-m7p          p     22      0.5    16       outp     cmc      vdd      vdd
-m7n          p     22      0.5    16       outn     cmc      vdd      vdd
-rzp          rppd  0.5     8      1        o1p      zp
-rzn          rppd  0.5     8      1        o1n      zn
-ccp          cap   14.8    14.8   1        zp       outp
-ccn          cap   14.8    14.8   1        zn       outn
+m5p          n     42      0.8    28       outp     o1p      vss      vss
+m5n          n     42      0.8    28       outn     o1n      vss      vss
+m6p          p     192     1      32       outp     ib       vdd      vdd
+m6n          p     192     1      32       outn     ib       vdd      vdd
+m7p          p     33      0.5    12       outp     cmc      vdd      vdd
+m7n          p     33      0.5    12       outn     cmc      vdd      vdd
+rzp          rppd  0.5     0.5    1        sp       zp
+rzn          rppd  0.5     0.5    1        sn       zn
+ccp          cap   14      14     1        zp       outp
+ccn          cap   14      14     1        zn       outn
+# ota1, reset from the end of the amplify phase on a boosted gate
+mrs          n     10      0.13   2        o1p      reset    o1n      vss
+mro          n     10      0.13   2        outp     reset    outn     vss
 # ota1, refresh reference and common-mode feedback
-mr5a         n     0.875   0.8    1        vcr      o1p      vss      vss
-mr5b         n     0.875   0.8    1        vcr      o1n      vss      vss
-mr6          p     8.5     1      1        vcr      ib       vdd      vdd
-mr7          p     1.375   0.5    1        vcr      vcr      vdd      vdd
+mr5a         n     1.31    0.8    1        vcr      o1p      vss      vss
+mr5b         n     1.31    0.8    1        vcr      o1n      vss      vss
+mr6          p     12.75   1      3        vcr      ib       vdd      vdd
+mr7          p     2.06    0.5    1        vcr      vcr      vdd      vdd
 cmp          cap   6.2     6.2    1        cms      outp
 cmn          cap   6.2     6.2    1        cms      outn
 crp          cap   6.2     6.2    1        rbp      rap
@@ -94,9 +99,6 @@ ssp2n        n     0.5     0.13   1        rdp      p1       cms      vss
 ssp2p        p     1       0.13   1        rdp      p1b      cms      vdd
 ssn2n        n     0.5     0.13   1        rdn      p1       cms      vss
 ssn2p        p     1       0.13   1        rdn      p1b      cms      vdd
-# output reset
-resetn       n     4       0.13   1        loopp    p1       loopn    vss
-resetp       p     8       0.13   2        loopp    p1b      loopn    vdd
 # array switches, side p
 lbp          n     12      0.13   3        sap      gp       sbp      vss
 lfp          n     12      0.13   3        sap      gp       sfp      vss
@@ -148,11 +150,12 @@ top4n        n     1       0.13   1        tn4      trimb4   vrefn    vss
 # Bootstrapped switches: one row each, instance name, its terminals, and the
 # sizes that differ between the input and feedback switches.
 BOOTSTRAPS = """
-# name  in      out    gate   ck   ckb   switch  boost
-binp    vinp    sap    gp     p1   p1b   16      22
-binn    vinn    san    gn     p1   p1b   16      22
-bfbp    loopp   sfp    gfp    p2   p2b   12      12
-bfbn    loopn   sfn    gfn    p2   p2b   12      12
+# name   in      out    gate   ck    ckb   switch  fingers  boost
+binp     vinp    sap    gp     p1    p1b   16      4        22
+binn     vinn    san    gn     p1    p1b   16      4        22
+bfbp     loopp   sfp    gfp    p2    p2b   12      4        12
+bfbn     loopn   sfn    gfn    p2    p2b   12      4        12
+breset   vcmi    vcmi   reset  p2b   p2    0.5     1        14
 """
 
 BOOTSTRAP = """
@@ -166,7 +169,7 @@ top          p     6       0.13   2        gate     control  top      top
 start        n     1       0.13   1        control  ck       bottom   vss
 follow       n     1       0.13   1        control  gate     bottom   vss
 input        n     6       0.13   2        bottom   gate     in       vss
-switch       n     {switch} 0.13  4        in       gate     out      vss
+switch       n     {switch} 0.13  {fingers} in      gate     out      vss
 boost        cap   {boost} {boost} 1       top      bottom
 """
 
@@ -310,6 +313,11 @@ class Drawing:
 
 def nm(value):
     return int(round(value * 1000))
+
+
+def snap(value):
+    """The nearest point of the 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
 
 
 def minimum_half(layer):
@@ -942,11 +950,11 @@ class Stack:
             count = channel["top_count"] + channel["bottom_count"]
             height = max(count * SLOT + 0.8, 1.2)
             base = y
-            top = y + height
+            top = snap(y + height)
             self.channel_y.append((base, top))
             if k < len(self.rows):
-                self.rows[k].y = top + 0.3
-                y = self.rows[k].top()
+                self.rows[k].y = snap(top + 0.3)
+                y = snap(self.rows[k].top())
         self.top_edge = self.channel_y[-1][1]
 
     def level_y(self, k, group, index):
@@ -1017,9 +1025,9 @@ def all_devices():
     devices = {}
     for name, kind, width, length, fingers, *nets in table(DEVICES):
         devices[name] = (kind, float(width), float(length), int(fingers), *nets)
-    for boot, *terminals, switch, boost in table(BOOTSTRAPS):
+    for boot, *terminals, switch, fingers, boost in table(BOOTSTRAPS):
         local = dict(zip(("in", "out", "gate", "ck", "ckb"), terminals), vdd="vdd", vss="vss")
-        for name, kind, width, length, fingers, *nets in table(BOOTSTRAP, switch=switch, boost=boost):
+        for name, kind, width, length, fingers, *nets in table(BOOTSTRAP, switch=switch, fingers=fingers, boost=boost):
             nets = [local.get(net, boot + "." + net) for net in nets]
             devices[boot + "." + name] = (kind, float(width), float(length), int(fingers), *nets)
     for row in table(GATES):
@@ -1072,10 +1080,10 @@ def floorplan(devices):
             segments.append((-EDGE, left))
         if centre:
             width = Row(kind, [(0.0, centre)]).items[-1].x + 1.0
-            segments.append((-width / 2, centre))
+            segments.append((snap(-width / 2), centre))
         if right:
             width = Row(kind, [(0.0, right)]).items[-1].x + 1.0
-            segments.append((EDGE - width, right))
+            segments.append((snap(EDGE - width), right))
         return Row(kind, segments)
 
     gates = [name for name in devices if "." in name and name.split(".")[0] in {g[0] for g in table(GATES)}]
@@ -1106,22 +1114,25 @@ def floorplan(devices):
         groups.append([item(f"bin{s}.hold"), item(f"bfb{s}.hold")])
         return groups[::-1] if mirror else groups
 
+    reset_n = [item(f"breset.{d}") for d in ("switch", "input", "bottom", "start", "follow", "cascode", "down")]
+    reset_p = [[item("breset.charge"), item("breset.top")], [item("breset.hold")]]
     rows = [
         row("n", None, [logic_n], None),
         row("p", None, [logic_p], None),
-        row("n", [switches_n(False)], [[item("topp")] + cmfb_n + [item("resetn"), item("topn")]], [switches_n(True)]),
-        row("p", [switches_p(False)], [cmfb_p + [item("resetp")]], [switches_p(True)]),
+        row("n", [switches_n(False)], [[item("topp")] + cmfb_n + reset_n + [item("topn")]], [switches_n(True)]),
+        row("p", [switches_p(False)], [cmfb_p] + reset_p, [switches_p(True)]),
         row("n", [boot_n(False)], [[item("mb2"), item("mb3"), item("mr5a")]
                                    + pattern(SINKS, {"A": "mspa", "B": "mspb", "C": "msna", "D": "msnb"})
                                    + [item("mr5b")]], [boot_n(True)]),
-        row("n", None, [pattern("XABBAX", {"A": "m5p", "B": "m5n"}, 16)], None),
-        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}) + [item("rzn")]], None),
-        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"})
-                                 + pattern("ABBAABBA", {"A": "m7p", "B": "m7n"}, 4) + [item("mr7")]], boot_p(True)),
+        row("n", None, [[item("mrs")] + pattern("XABBAX", {"A": "m5p", "B": "m5n"}, 14) + [item("mro")]], None),
+        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}, 4) + [item("rzn")]], None),
+        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"}, 2)
+                                 + pattern("ABBAABBA", {"A": "m7p", "B": "m7n"}, 3) + [item("mr7")]], boot_p(True)),
         row("p", None, [pattern("XABBAABBAX", {"A": "mip", "B": "min"}), [item("mb0"), item("mb1"), item("mr6")]], None),
-        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 4) + [item("mt", 6), item("mt", 6)]
-                        + pattern("ABBAX", {"A": "m6p", "B": "m6n"}, 4)], None),
+        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 8) + [item("mt", 8), item("mt", 8)]
+                        + pattern("ABBAX", {"A": "m6p", "B": "m6n"}, 8)], None),
     ]
+
     def measured(groups):
         return Row("n", [(0.0, groups)]).items[-1].x + 1.0
 
@@ -1131,7 +1142,7 @@ def floorplan(devices):
 
     rows.append(caps([[item("bfbp.boost")]], [[item("crp2"), item("crp"), item("cmp")]],
                      [[item("cmn"), item("crn"), item("crn2")]], [[item("bfbn.boost")]]))
-    rows.append(caps([[item("binp.boost")]], [[item("ccp")]], [[item("ccn")]], [[item("binn.boost")]]))
+    rows.append(caps([[item("binp.boost")]], [[item("breset.boost"), item("ccp")]], [[item("ccn")]], [[item("binn.boost")]]))
     drawn = {}
     for row_ in rows:
         for piece in row_.items:
