@@ -31,24 +31,24 @@ mb1          p     8       1      1        vbnc     ib       vdd      vdd
 mb2          n     16      1      4        vbnc     vbnc     nb       vss
 mb3          n     1.5     1      1        nb       vbnc     vss      vss
 # ota1, first stage
-mt           p     96      1      16       tail     ib       vdd      vdd
+mt           p     96      1      8        tail     ib       vdd      vdd
 mip          p     32      0.5    4        dp       sumn     tail     tail
 min          p     32      0.5    4        dn       sump     tail     tail
-mcp          p     48      0.3    8        o1p      vss      dp       vdd
-mcn          p     48      0.3    8        o1n      vss      dn       vdd
-mncp         n     96      1      16       o1p      vbnc     sp       vss
-mncn         n     96      1      16       o1n      vbnc     sn       vss
+mcp          p     48      0.3    4        o1p      vss      dp       vdd
+mcn          p     48      0.3    4        o1n      vss      dn       vdd
+mncp         n     96      1      8        o1p      vbnc     sp       vss
+mncn         n     96      1      8        o1n      vbnc     sn       vss
 mspa         n     4.375   0.8    5        sp       o1p      vss      vss
 mspb         n     4.375   0.8    5        sp       o1n      vss      vss
 msna         n     4.375   0.8    5        sn       o1p      vss      vss
 msnb         n     4.375   0.8    5        sn       o1n      vss      vss
 # ota1, second stage and compensation
-m5p          n     42      0.8    28       outp     o1p      vss      vss
-m5n          n     42      0.8    28       outn     o1n      vss      vss
-m6p          p     192     1      32       outp     ib       vdd      vdd
-m6n          p     192     1      32       outn     ib       vdd      vdd
-m7p          p     33      0.5    12       outp     cmc      vdd      vdd
-m7n          p     33      0.5    12       outn     cmc      vdd      vdd
+m5p          n     42      0.8    14       outp     o1p      vss      vss
+m5n          n     42      0.8    14       outn     o1n      vss      vss
+m6p          p     192     1      16       outp     ib       vdd      vdd
+m6n          p     192     1      16       outn     ib       vdd      vdd
+m7p          p     33      0.5    6        outp     cmc      vdd      vdd
+m7n          p     33      0.5    6        outn     cmc      vdd      vdd
 rzp          rppd  0.5     0.5    1        sp       zp
 rzn          rppd  0.5     0.5    1        sn       zn
 ccp          cap   14      14     1        zp       outp
@@ -739,7 +739,7 @@ class Half:
 # level), and Metal3 risers at distinct places join a net's tracks across
 # channels. Net names are the schematic's, flattened with dots.
 
-SLOT      = 0.48               # Metal2 track pitch in a channel; vias of two nets stay 0.29 um apart
+SLOT      = 0.70               # Metal2 track pitch in a channel; vias of two nets stay 0.29 um apart
 RISE      = 0.60               # Metal3 riser pitch
 GAP_DEV   = 0.70               # between two devices of a row
 GAP_WELL  = 2.50               # between NWells on different nets
@@ -767,7 +767,7 @@ class Item:
         elif kind == "cap":
             self.span, self.height = width + 1.2, width + 3.7
         else:
-            self.span, self.height = 0.50, length + 1.0
+            self.span, self.height = 1.50, length + 1.0
 
     def pins(self):
         if self.kind in ("nmos", "pmos"):
@@ -780,7 +780,7 @@ class Item:
             return [(self.x + self.span / 2, self.nets[0], "down", 0.3)]
         if self.kind == "cap":
             return [(self.x + 0.3, self.nets[1], "down", 2.8), (self.x + 1.82, self.nets[0], "down", 0.92)]
-        return [(self.x + 0.25, self.nets[1], "down", 0.6), (self.x + 0.25, self.nets[0], "up", self.length + 0.78)]
+        return [(self.x + 0.75, self.nets[1], "down", 0.6), (self.x + 0.75, self.nets[0], "up", self.length + 0.78)]
 
     def gate_x(self):
         pitch = self.length + 0.38
@@ -844,7 +844,7 @@ class Row:
                         drawing.box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
                 drawing.box("m1", x + 0.03, y + 0.09, x + 0.97, y + 0.69)
             else:
-                drawing.pcell("rppd", x, y + 0.5, w="0.5u", l=f"{item.length:.3f}u")
+                drawing.pcell("rppd", x + 0.5, y + 0.5, w="0.5u", l=f"{item.length:.3f}u")
         if self.kind == "p":
             for first, last, well in self.wells:
                 drawing.box("nwell", first - 0.4, y - 0.4, last + 0.4, y + self.tall + 0.4)
@@ -866,12 +866,11 @@ class Stack:
     """Rows from bottom to top, with the channels between them routed.
 
     Channel k lies below row k; channel len(rows) lies above the top row. fixed
-    lists risers that come from outside, as (net, x, channel, end) with end "top"
-    for a riser from the stack's top edge and "bottom" for one to its bottom edge.
+    lists risers that come down from the stack's top edge, as (net, x).
     """
 
-    def __init__(self, rows, bottom, fixed=(), blocked=(), ports=()):
-        self.rows, self.bottom, self.fixed, self.blocked, self.ports = rows, bottom, list(fixed), list(blocked), ports
+    def __init__(self, rows, bottom, fixed=(), blocked=()):
+        self.rows, self.bottom, self.fixed, self.blocked = rows, bottom, list(fixed), list(blocked)
         self.channels = [{"top": {}, "bottom": {}} for _ in range(len(rows) + 1)]
         for k, row in enumerate(rows):
             for x, net, side, _ in row.pins():
@@ -890,7 +889,7 @@ class Stack:
         return where
 
     def place_risers(self):
-        """Metal3 risers: from outside, to the ports, and between a net's tracks."""
+        """Metal3 risers: from outside, and between a net's tracks."""
         self.risers, top = [], len(self.rows) + 1
         taken = [(x, k + 0.5, k + 0.5) for x, k in self.blocked]
         where = self.nets_channels()
@@ -899,15 +898,6 @@ class Stack:
             taken.append((x, k, top))
             self.risers.append((net, x, k, top, "top"))
             self.channels[k][group][net].append(x)
-        for net in self.ports:
-            if net not in where:
-                continue
-            k, group = min(where[net])
-            xs = self.channels[k][group][net]
-            x = self.free_place(sum(xs) / len(xs), -1, k, taken)
-            taken.append((x, -1, k))
-            self.risers.append((net, x, -1, k, "bottom"))
-            xs.append(x)
         for net, places in sorted(where.items()):
             if len(places) < 2:
                 continue
@@ -1119,18 +1109,20 @@ def floorplan(devices):
     rows = [
         row("n", None, [logic_n], None),
         row("p", None, [logic_p], None),
-        row("n", [switches_n(False)], [[item("topp")] + cmfb_n + reset_n + [item("topn")]], [switches_n(True)]),
-        row("p", [switches_p(False)], [cmfb_p] + reset_p, [switches_p(True)]),
+        row("n", [switches_n(False)], [[item("topp")] + reset_n + [item("topn")]], [switches_n(True)]),
+        row("p", [switches_p(False)], reset_p, [switches_p(True)]),
         row("n", [boot_n(False)], [[item("mb2"), item("mb3"), item("mr5a")]
                                    + pattern(SINKS, {"A": "mspa", "B": "mspb", "C": "msna", "D": "msnb"})
                                    + [item("mr5b")]], [boot_n(True)]),
-        row("n", None, [[item("mrs")] + pattern("XABBAX", {"A": "m5p", "B": "m5n"}, 14) + [item("mro")]], None),
-        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}, 4) + [item("rzn")]], None),
-        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"}, 2)
-                                 + pattern("ABBAABBA", {"A": "m7p", "B": "m7n"}, 3) + [item("mr7")]], boot_p(True)),
+        row("n", None, [[item("mrs")] + pattern("XABBAX", {"A": "m5p", "B": "m5n"}, 7) + [item("mro")]], None),
+        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}, 2) + [item("rzn")]], None),
+        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"})
+                                 + pattern("ABBA", {"A": "m7p", "B": "m7n"}, 3) + [item("mr7")]], boot_p(True)),
         row("p", None, [pattern("XABBAABBAX", {"A": "mip", "B": "min"}), [item("mb0"), item("mb1"), item("mr6")]], None),
-        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 8) + [item("mt", 8), item("mt", 8)]
-                        + pattern("ABBAX", {"A": "m6p", "B": "m6n"}, 8)], None),
+        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 4) + [item("mt", 4), item("mt", 4)]
+                        + pattern("ABBAX", {"A": "m6p", "B": "m6n"}, 4)], None),
+        row("n", None, [cmfb_n], None),
+        row("p", None, [cmfb_p], None),
     ]
 
     def measured(groups):
@@ -1174,7 +1166,7 @@ def build(path):
     blocked = [(x, k) for k, row in enumerate(rows) for item in row.items if item.kind == "cap"
                for x in [item.x - 0.5 + 0.3 * i for i in range(int((item.span + 1.0) / 0.3) + 1)]]
 
-    stack = Stack(rows, 0.0, spines, blocked, PORTS)
+    stack = Stack(rows, 0.0, spines, blocked)
     stack.draw(drawing)
     bottom = stack.top_edge + 7.0
     halves = [Half(drawing, side, 0.0, bottom) for side in "pn"]
@@ -1187,14 +1179,18 @@ def build(path):
         y = half.centres[-1] - HALF_PLATE - BUS / 2
         drawing.via(x, y, "m3", "m5")
         drawing.box("m3", x - 0.15, stack.top_edge - 0.1, x + 0.15, y)
-    for net, x, k0, k1, end in stack.risers:
-        if end == "bottom":
+    unused = 0
+    for net in PORTS:
+        tracks = [(k, group) for k, channel in enumerate(stack.channels) for group in ("top", "bottom") if net in channel[group]]
+        if tracks:
+            k, group = tracks[0]
+            index, lo, hi, xs = stack.channels[k][group][net]
+            drawing.label("m2", net, lo + 0.1, stack.level_y(k, group, index))
+        else:
+            x = EDGE + 2.0 + unused * RISE
+            drawing.box("m3", x - 0.15, stack.bottom, x + 0.15, stack.bottom + 1.0)
             drawing.label("m3", net, x, stack.bottom + 0.1)
-    unused = [net for net in PORTS if net not in {r[0] for r in stack.risers if r[4] == "bottom"}]
-    for index, net in enumerate(unused):
-        x = EDGE + 2.0 + index * RISE
-        drawing.box("m3", x - 0.15, stack.bottom, x + 0.15, stack.bottom + 1.0)
-        drawing.label("m3", net, x, stack.bottom + 0.1)
+            unused += 1
     drawing.write(path)
     return drawing, stack, halves
 
