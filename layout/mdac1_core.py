@@ -31,13 +31,13 @@ mb1          p     8       1      1        vbnc     ib       vdd      vdd
 mb2          n     16      1      4        vbnc     vbnc     nb       vss
 mb3          n     1.5     1      1        nb       vbnc     vss      vss
 # ota1, first stage
-mt           p     96      1      8        tail     ib       vdd      vdd
+mt           p     96      1      16       tail     ib       vdd      vdd
 mip          p     32      0.5    4        dp       sumn     tail     tail
 min          p     32      0.5    4        dn       sump     tail     tail
-mcp          p     48      0.3    4        o1p      vss      dp       vdd
-mcn          p     48      0.3    4        o1n      vss      dn       vdd
-mncp         n     96      1      8        o1p      vbnc     sp       vss
-mncn         n     96      1      8        o1n      vbnc     sn       vss
+mcp          p     48      0.3    8        o1p      vss      dp       vdd
+mcn          p     48      0.3    8        o1n      vss      dn       vdd
+mncp         n     96      1      16       o1p      vbnc     sp       vss
+mncn         n     96      1      16       o1n      vbnc     sn       vss
 mspa         n     4.375   0.8    5        sp       o1p      vss      vss
 mspb         n     4.375   0.8    5        sp       o1n      vss      vss
 msna         n     4.375   0.8    5        sn       o1p      vss      vss
@@ -1115,11 +1115,11 @@ def floorplan(devices):
                                    + pattern(SINKS, {"A": "mspa", "B": "mspb", "C": "msna", "D": "msnb"})
                                    + [item("mr5b")]], [boot_n(True)]),
         row("n", None, [[item("mrs")] + pattern("XABBAX", {"A": "m5p", "B": "m5n"}, 7) + [item("mro")]], None),
-        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}, 2) + [item("rzn")]], None),
-        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"})
+        row("n", None, [[item("rzp")] + pattern("XABBAABBAX", {"A": "mncp", "B": "mncn"}, 4) + [item("rzn")]], None),
+        row("p", boot_p(False), [pattern("XABBAABBAX", {"A": "mcp", "B": "mcn"}, 2)
                                  + pattern("ABBA", {"A": "m7p", "B": "m7n"}, 3) + [item("mr7")]], boot_p(True)),
         row("p", None, [pattern("XABBAABBAX", {"A": "mip", "B": "min"}), [item("mb0"), item("mb1"), item("mr6")]], None),
-        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 4) + [item("mt", 4), item("mt", 4)]
+        row("p", None, [pattern("XABBA", {"A": "m6p", "B": "m6n"}, 4) + [item("mt", 8), item("mt", 8)]
                         + pattern("ABBAX", {"A": "m6p", "B": "m6n"}, 4)], None),
         row("n", None, [cmfb_n], None),
         row("p", None, [cmfb_p], None),
