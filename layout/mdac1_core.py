@@ -214,20 +214,21 @@ CS_A      = 92                 # Cs half A units
 CS_B      = 93                 # Cs half B units
 CF        = 193                # Cf units
 BANK_BITS = 5                  # pairs per bit: 1, 2, 4, 8, 16
+QUARTERS  = 1                  # quarter units of Cf, CF_QUARTER_UNITS of tools/mdac_arrays.py
 
 UNIT      = 1.15               # MIM side, um
 PLATE     = 2.35               # Metal5 bottom plate drawn by the PCell
-PAD       = 1.64               # TopMetal1 over every unit, encloses TopVia2
+PAD       = 1.64               # TopMetal1 over every unit
 PITCH     = 3.60               # unit pitch along a row
 COLUMNS   = 22                 # active columns of one side, 11 dominoes
 MAIN_ROWS = 9                  # main rows above and again below the bank rows
 BANK_ROWS = 3
-GAP       = 0.30               # plate to channel shield
+GAP       = 0.30               # plate edge to the first track's clearance
 TRACK     = 0.41               # Metal2 track pitch in a channel
 WIDE      = 0.85               # pitch of the summing node's lines and tracks and their guards
 OUTER     = 8.4                # channel between bank and main rows, past the extractor's reach
 INNER     = 0.93               # gap between bank rows, TopMetal1 pads 1.64 apart
-APRON     = 1.0               # outer bank plates grown into their channels
+APRON     = 1.00               # outer bank plates grown into their channels
 MAIN      = 3.40               # channel between main rows, Cs and Cf tracks 1.5 um apart
 
 # ------------------------------------------------------------------------------
@@ -269,13 +270,13 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.text[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
-    def pcell(self, name, x, y, mirror=False, **parameters):
+    def pcell(self, name, x, y, **parameters):
+        """One instance of a PCell variant, each variant made once."""
         key = (name, tuple(sorted(parameters.items())))
         if key not in self.variants:
             declaration = self.library.layout().pcell_declaration(name)
             self.variants[key] = self.layout.add_pcell_variant(self.library, declaration.id(), parameters)
-        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, nm(x), nm(y))
-        self.top.insert(db.CellInstArray(self.variants[key], trans))
+        self.top.insert(db.CellInstArray(self.variants[key], db.Trans(nm(x), nm(y))))
 
     def via(self, x, y, lower, upper=None, along=None):
         """Vias from metal lower up to metal upper at (x, y), with their landings.
@@ -370,6 +371,7 @@ def plan_bank():
     """Bank rows: one domino per pair, bit 0 in the middle, the quarter unit beside it."""
     dominoes = COLUMNS // 2
     centre = (BANK_ROWS // 2, dominoes // 2)
+    assert QUARTERS == 1, "the bank rows hold one quarter unit of Cf beside bit 0"
     quarter = [(centre[0], centre[1] - 1), (centre[0], centre[1] + 1)]
     slots = [(b, d) for b in range(BANK_ROWS) for d in range(dominoes)]
     upper = [s for s in slots if s < centre and s not in quarter]
@@ -445,11 +447,11 @@ def plan_channels(rows):
 
     Tracks are listed top to bottom; the first split of them sit at the top of
     the channel and the rest at its bottom. A main channel carries the Cs tracks
-    of the row above it and, apart at its bottom, the Cf track of the row below,
-    under a vss shield on Metal4. The bank rows lie close together and carry no
-    tracks between them; their column lines end in the tall channels above and
-    below them, where the tracks sit under a Metal4 shield between vss guards,
-    far from the bank plates.
+    of the row above it and, apart at its bottom, the Cf track of the row below.
+    It has no shield, which would load the summing node and Cf's bottom plates.
+    The bank rows lie close together and carry no tracks between them; their
+    column lines end in the tall channels above and below them, where the
+    tracks sit under a Metal4 shield between vss guards, far from the bank plates.
     """
     channels = []
     bank_units = [u for kind, units in rows if kind == "bank" for u in units]
@@ -476,7 +478,6 @@ def plan_channels(rows):
 # ------------------------------------------------------------------------------
 HALF_PLATE = PLATE / 2
 HALF_PAD   = PAD / 2
-SHIELD     = 0.42              # Metal5 shield between dominoes
 STRIP      = 0.30              # Metal5 strip inside a domino, on its own top net
 LANDING    = 0.62              # TopVia1 landing on that strip
 BUS        = 1.80              # vss buses around the array, Metal5 and TopMetal1
@@ -487,7 +488,7 @@ CENTRE     = 5.00              # from the Metal5 bus to the axis between the hal
 class Half:
     """One side of the array, drawn in its own frame and mirrored for side n.
 
-    The frame has x along the rows, away from the other half, and y upward. Unit
+    The frame has x along the rows, towards the other half, and y upward. Unit
     column c has its centre at x = c * PITCH; the ring columns are -1 and COLUMNS.
     """
 
@@ -595,16 +596,13 @@ class Half:
         if vertical:
             self.box("m5", u - 0.5, y + vertical * HALF_PLATE, u + 0.5, y + vertical * reach)
 
-    # Metal4 shields over the tracks of every channel but the bank's inner gaps
+    # Metal4 shields over the tracks of the channels beside the bank rows
     def draw_shields(self):
         for r, (tracks, height, kind, split) in enumerate(self.channels):
-            if kind in ("inner", "main"):
+            if kind not in ("over", "under"):
                 continue
-            top = self.centres[r] - HALF_PLATE - GAP
-            bottom = self.centres[r + 1] + HALF_PLATE + GAP
-            if kind in ("over", "under"):
-                levels = [y for _, y in self.track_levels(r)]
-                top, bottom = max(levels) + 0.4, min(levels) - 0.4
+            levels = [y for _, y in self.track_levels(r)]
+            top, bottom = max(levels) + 0.4, min(levels) - 0.4
             self.box("m4", self.left + 0.01, bottom, self.right - 0.01, top)
             for u in (self.left + 0.6, self.right - 0.6):
                 self.via(u, (top + bottom) / 2, "m4", "m5")
@@ -737,9 +735,10 @@ class Half:
 # on poly bars that run up into the channel above it. A channel holds one
 # Metal2 track per net and row (tracks of nets that do not overlap share a
 # level), and Metal3 risers at distinct places join a net's tracks across
-# channels. Net names are the schematic's, flattened with dots.
+# channels. Magic merges vias of two nets that lie 0.22 um apart or closer,
+# so tracks and risers keep theirs further apart than the rules ask.
 
-SLOT      = 0.70               # Metal2 track pitch in a channel; vias of two nets stay 0.29 um apart
+SLOT      = 0.70               # Metal2 track pitch in a channel, 0.5 um between tracks against coupling
 RISE      = 0.60               # Metal3 riser pitch
 GAP_DEV   = 0.70               # between two devices of a row
 GAP_WELL  = 2.50               # between NWells on different nets
@@ -1060,11 +1059,7 @@ def floorplan(devices):
                 items.append(item(legend[letter], size))
         return items
 
-    def side(names, mirror):
-        names = [n.replace("{s}", "n" if mirror else "p").replace("{b}", "n" if mirror else "p") for n in names]
-        return names[::-1] if mirror else names
-
-    def row(kind, left, centre, right, centre_gap=0.0):
+    def row(kind, left, centre, right):
         segments = []
         if left:
             segments.append((-EDGE, left))
