@@ -75,7 +75,9 @@ specification at its corners. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 kit
 under `PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD-flow-scripts in
-`FLOW_HOME`, and Python 3 with pytest, which the Makefile installs.
+`FLOW_HOME`, and Python 3 with pytest, which the Makefile installs. The
+stage-1 layout is drawn by a Python that carries KLayout's `klayout` module,
+taken from `PYTHON_EXE` (or `KLAYOUT_PYTHON`).
 
 ## 4 Use
 
@@ -89,6 +91,18 @@ The tests, then `signoff run` on every configuration in `signoff/`, are run by
 
 `.ci/run` installs what is missing, runs `make test`, prints the pending list
 and the minutes of every bench.
+
+The stage-1 cell `mdac1_core` is drawn from the kit's PCells into
+`build/gds/mdac1_core.gds` by `make layout` (`layout/mdac1_core.py`), and
+`make test` draws it before the sign-off. `signoff/mdac1.toml` checks it on its
+own: DRC, LVS, extraction, the OTA's gain read in place and a planted layout
+fault. The trim bank's bit-to-summing-node couplings are printed from the
+extraction by
+
+    signoff extract signoff/mdac1.toml
+    python3 tools/bank_coupling.py build/extracted/mdac1_core.spice
+
+and `doc/layout.png` is rendered by `tools/layout_png.py`.
 
 ## 5 Bench minutes
 
