@@ -159,25 +159,27 @@ repeat 2
   alter vhcm dc = $step
   op
 end
-let hold = (v(sump) + v(sumn)) / 2 + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
+* 1 Gohm holds during the transient, which is too short for them to act.
+* Its operating point with 1 Tohm holds failed at sf.
+let hold = (v(sump) + v(sumn)) / 2 + 1e3 * (v(hsum) - (v(sump) + v(sumn)) / 2)
 set hold_sum = "$&hold"
-let hold = v(gfp) + 1e6 * (v(hgatep) - v(gfp))
+let hold = v(gfp) + 1e3 * (v(hgatep) - v(gfp))
 set hold_gatep = "$&hold"
-let hold = v(gfn) + 1e6 * (v(hgaten) - v(gfn))
+let hold = v(gfn) + 1e3 * (v(hgaten) - v(gfn))
 set hold_gaten = "$&hold"
-let hold = v(g2p) + 1e6 * (v(hloadp) - v(g2p))
+let hold = v(g2p) + 1e3 * (v(hloadp) - v(g2p))
 set hold_loadp = "$&hold"
-let hold = v(g2n) + 1e6 * (v(hloadn) - v(g2n))
+let hold = v(g2n) + 1e3 * (v(hloadn) - v(g2n))
 set hold_loadn = "$&hold"
-let hold = v(cms) + 1e6 * (v(hcm) - v(cms))
+let hold = v(cms) + 1e3 * (v(hcm) - v(cms))
 set hold_cm = "$&hold"
-alter rhsp = 1e12
-alter rhsn = 1e12
-alter rhgp = 1e12
-alter rhgn = 1e12
-alter rhlp = 1e12
-alter rhln = 1e12
-alter rhcm = 1e12
+alter rhsp = 1e9
+alter rhsn = 1e9
+alter rhgp = 1e9
+alter rhgn = 1e9
+alter rhlp = 1e9
+alter rhln = 1e9
+alter rhcm = 1e9
 alter vhsum dc = $hold_sum
 alter vhgatep dc = $hold_gatep
 alter vhgaten dc = $hold_gaten
@@ -296,10 +298,16 @@ let loop_deg = 180 / pi * cph(loop_gain)
 meas ac ugf_hz when loop_db=0 fall=last
 meas ac phase_at_ugf find loop_deg when loop_db=0 fall=last
 meas ac loop_dc_db find loop_db at=1k
+* Ten times the loop gain at 10 MHz is the crossing of the integrator alone.
+* The compensation's zero lifts the real crossing above it, while the
+* residue's tail follows the integrator.
+meas ac loop_10meg_db find loop_db at=10meg
 let ugf_mhz = ugf_hz / 1e6
 let pm_deg = 180 + phase_at_ugf
+let integrator_mhz = 10 * exp(loop_10meg_db * ln(10) / 20)
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+echo "integrator_mhz = $&integrator_mhz"
 
 * common-mode loop, voltage then current injection
 alter @iinjp[acmag] = 0
