@@ -77,9 +77,10 @@ def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
     for bit, name in ((1, "test1"), (0, "test0")):
         lines += [f"v{name}_source {name}_board 0 {_pwl(['{vdd}' if TEST[c.test] >> bit & 1 else '0' for c in every], ramp)}",
                   f"r{name} {name}_board {name} 1k"]
-    # Gear at reltol 1e-3 with a 1 ns largest step reads spans within 0.001 %
-    # of gear at 1e-4, in a third of the time. Trap at 1e-3 read the gains
-    # 0.02 % high at tt and scattered them by 0.02 % at ss_cold.
+    # Gear at reltol 1e-3 with a 2 ns largest step reads spans within 0.001 %
+    # of gear at 1e-4 in less than half the time. Trap at 1e-3 read the gains
+    # 0.02 % high at tt and scattered them by 0.02 % at ss_cold, and a 1 ns
+    # largest step scattered residues by 10 uV there.
     lines += [".option reltol=1e-3 method=gear"]
     lines += ["xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias trim4 trim3 trim2 trim1 trim0 test1 test0",
               "+ o1p o1n d1h d1l stage1_fixture"]
@@ -89,7 +90,7 @@ def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
 def control(plan, name, before=()):
     """One transient over the plan, writing the residue to name.txt."""
     stop = read_time(len(plan.conversions) - 1, plan.ramp) + 1e-9
-    return [*before, "save v(o1p) v(o1n)", f"tran 0.2n {stop:.6g} 0 1n" + " uic" * bool(plan.ramp),
+    return [*before, "save v(o1p) v(o1n)", f"tran 0.2n {stop:.6g} 0 2n" + " uic" * bool(plan.ramp),
             f"wrdata {name}.txt v(o1p) v(o1n)"]
 
 
