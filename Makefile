@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 include mk/logic.mk
 
-.PHONY: all setup arrays layout sim test unit signoff crossings clean
+.PHONY: all setup arrays layout sim test unit signoff crossings memory range-carries clean
 
 all: rtl
 
@@ -39,7 +39,7 @@ build/gds/mdac1_core.gds: layout/mdac1_core.py
 # ------------------------------------------------------------------------------
 # Converter at the typical corner
 # ------------------------------------------------------------------------------
-sim: setup rtl
+sim: setup rtl layout
 	$(SIGNOFF) sim signoff/adc.toml adc_ramp --corner tt -j 4
 	@cat build/signoff/adc.sim.adc_ramp/spec/adc_ramp/tt/command.log
 
@@ -61,6 +61,23 @@ signoff: rtl layout
 # ------------------------------------------------------------------------------
 crossings: rtl layout
 	$(SIGNOFF) run signoff/crossings.toml -j 2
+
+# ------------------------------------------------------------------------------
+# Stage-1 trim records outside CI
+# ------------------------------------------------------------------------------
+# The memory of the previous residue and trim word at every corner, and the
+# trim range at every binary carry over the 50 seeds of design review R1.
+CARRY_CODES ?= 0 7 8 15 16 23 24 31
+RANGE_SEEDS ?= 50
+
+memory: rtl layout
+	$(SIGNOFF) sim signoff/adc.toml mdac1_memory -j 2 --out build/memory
+	@for log in build/memory/spec/mdac1_memory/*/command.log; do echo "$$log"; cat "$$log"; done
+
+range-carries: rtl layout
+	RANGE_CODES="$(CARRY_CODES)" $(SIGNOFF) sim signoff/adc.toml mdac1_range --corner tt \
+	    --samples $(RANGE_SEEDS) -j 2 --out build/range_carries
+	$(PYTHON) tools/range_table.py build/range_carries/spec/mdac1_range $(RANGE_SEEDS)
 
 clean:
 	rm -rf build
