@@ -5,10 +5,11 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 include mk/logic.mk
 
-.PHONY: all setup arrays sim test unit signoff crossings clean
+.PHONY: all setup arrays layout sim test unit signoff crossings memory range-carries clean
 
 all: rtl
 
@@ -27,9 +28,18 @@ arrays:
 	$(PYTHON) tools/mdac_arrays.py
 
 # ------------------------------------------------------------------------------
+# Stage-1 layout
+# ------------------------------------------------------------------------------
+# The Python that carries the klayout module draws it from the kit's PCells.
+layout: build/gds/mdac1_core.gds
+
+build/gds/mdac1_core.gds: layout/mdac1_core.py
+	$(KLAYOUT_PYTHON) layout/mdac1_core.py
+
+# ------------------------------------------------------------------------------
 # Converter at the typical corner
 # ------------------------------------------------------------------------------
-sim: setup rtl
+sim: setup rtl layout
 	$(PYTHON) tools/sim.py
 
 # ------------------------------------------------------------------------------
@@ -40,7 +50,7 @@ unit: setup
 
 test: setup rtl unit logic-test signoff
 
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
@@ -48,9 +58,26 @@ signoff: rtl
 # ------------------------------------------------------------------------------
 # Each block's shortest bench at the range crossings, a record outside CI
 # ------------------------------------------------------------------------------
-crossings: rtl
+crossings: rtl layout
 	-$(SIGNOFF) run records/crossings.toml -j $(JOBS)
 	@cat build/signoff/crossings/spec/table.md
+
+# ------------------------------------------------------------------------------
+# Stage-1 trim records outside CI
+# ------------------------------------------------------------------------------
+# The memory of the previous residue and trim word at every corner, and the
+# trim range at every binary carry over the 50 seeds of design review R1.
+CARRY_CODES ?= 0 7 8 15 16 23 24 31
+RANGE_SEEDS ?= 50
+
+memory: rtl layout
+	$(SIGNOFF) sim signoff/adc.toml mdac1_memory -j 2 --out build/memory
+	@for log in build/memory/spec/mdac1_memory/*/command.log; do echo "$$log"; cat "$$log"; done
+
+range-carries: rtl layout
+	RANGE_CODES="$(CARRY_CODES)" $(SIGNOFF) sim signoff/adc.toml mdac1_range --corner tt \
+	    --samples $(RANGE_SEEDS) -j 2 --out build/range_carries
+	$(PYTHON) tools/range_table.py build/range_carries/spec/mdac1_range $(RANGE_SEEDS)
 
 clean:
 	rm -rf build

@@ -36,9 +36,8 @@ it.
      - Settling sized with one pole. At ss_hot and 60 degrees the two-pole
        error after 16 ns is 0.55 %.
      - blocks s1_settling
-     - Two-pole sizing, 70 degrees as the design target, 1 ns kept for the
-       decision. The outputs are shorted while sampling, so the amplify phase
-       starts from zero. The slow corners still miss, as listed.
+     - Two-pole sizing, 70 degrees as the design target, and the loop sized
+       for its transient time constant (R14).
      - mdac1_settle and mdac1_loop at every corner
    * - R3
      - AC benches with capacitor-only nodes find a singular operating point.
@@ -55,10 +54,11 @@ it.
      - A two-pair stage-1 comparator scales its threshold by a gm ratio when
        the input common mode is 50 mV off.
      - blocks sndr and adc_codes_corners
-     - The stage-1 sub-ADC holds Vin minus the threshold on capacitors
-       referenced to VCM.
+     - Every sub-ADC holds Vin minus the threshold on capacitors referenced
+       to VCM.
      - adc_run alternates the input common mode between VCM - 50 mV and
-       VCM + 50 mV
+       VCM + 50 mV; subadc_threshold reads both thresholds at both common
+       modes (row subadc_threshold)
    * - R6
      - The forced-code reading nulls the jump J, not the gain.
      - risks s1_gain_trimmed
@@ -68,12 +68,10 @@ it.
    * - R7
      - CPU time of the rows.
      - risks CI time
-     - Eight parallel segments for adc_ramp, eight judged codes for adc_run,
-       four trim codes in mdac1_range, looser tolerances where a comparison
-       showed the same figures. adc_run still needs about 27 cycles from
-       power-up, and one cycle of the whole converter takes about 50 s, so
-       it runs past the plan's 15 minutes.
-     - The README's table records every bench's minutes
+     - Per-bench budgets, looser tolerances where a comparison showed the same
+       figures, four codes in mdac1_range. Replaced by the budget of V5 and
+       R12.
+     - .ci/run prints every bench's minutes and the CPU minutes of the run
    * - R8
      - A late decision lets the DAC act on the previous one.
      - minor
@@ -111,9 +109,8 @@ it.
      - The stage-1 MDAC drawn as two leaves leaves its critical wires and their
        coupling unextracted.
      - risks s1_trim_span after extraction
-     - mdac1 is to be drawn as one assembled cell with both leaves and their
-       wiring. Not built yet.
-     - listed in the pending list (layout)
+     - The whole stage-1 MDAC is drawn as one cell, mdac1_core (R10, R11).
+     - signoff/mdac1.toml; the stage-1 rows on the extraction
    * - C3
      - The after-trim gain row leaves out the error of reading the gain from
        codes.
@@ -122,3 +119,119 @@ it.
        reading error (0.07 %) in each direction and reports the worst gain.
        The shift is the budget's figure until the back-end runs give it.
      - mdac1_trim
+   * - B3
+     - The sub-ADC's track switch leaves its channel charge on a held plate
+       whose top plate floats, so the held difference grew by about half the
+       input and the thresholds read +-77 to +-109 mV against +-125 mV.
+     - risks adc_codes_corners
+     - Half-size dummy switches on the held plates. The rest stays inside
+       the redundancy, and a project row holds it to half of it (60 mV).
+     - subadc_threshold at every corner and at the crossings
+
+2. Review of the first landing
+==============================
+
+The first landing was reviewed by running CI on a clean clone and reading the
+stage-1 waveforms of mdac1_settle at tt and ss_cold. The cases below were
+measured, and the table gives the fix and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - The residue is not reset while stage 1 samples, and in the non-overlap
+       the open-loop amplifier turns the tens of millivolts left on the
+       summing nodes into a residue of about -0.48 V before p2.
+     - blocks s1_settling
+     - The amplifier is held reset whenever p2 is low, by switches on a gate
+       boosted one supply above VCMI (R13), and the loop is sized for its
+       transient time constant (R14).
+     - mdac1_settle prints the residue when the DAC connects and the largest
+       summing-node differential, at every corner
+   * - V2
+     - Trim readings carry a memory of the previous residue and trim word,
+       and the span's spread over seeds is 2.4 times the capacitors' own.
+     - blocks s1_trim_span
+     - MEMORY_FIX
+     - mdac1_memory; mdac1_range; make range-seeds (50 seeds, recorded)
+   * - V3
+     - The stage-1 operating point fails for seeds 4 and 5 at ss_cold.
+     - blocks three range rows
+     - The stage-1 benches start from a supply ramp with every node at 0 V,
+       and the gains agree with an operating-point start where both converge.
+     - mdac1_range and mdac1_settle at every corner and seed
+   * - V4
+     - ota1's DC gain is 67.2 dB at ff_hot against 66 dB.
+     - risks ota1_dc_gain
+     - Weak-inversion NMOS cascode and a wide PMOS cascode, 70 dB or more at
+       every corner and crossing.
+     - ota1_ac on the extraction; make crossings
+   * - V5
+     - adc_run runs 17 to 19 minutes a corner and CI takes about 210
+       core-minutes.
+     - risks every landing on a 2-core CI
+     - Converter decks with gear, xtrtol and KLU; adc_run judges four codes,
+       adc_ramp runs two longer decks; shorter clock and AC benches.
+     - .ci/run prints bench minutes and CPU minutes
+
+3. Review of the changed plan
+=============================
+
+The changed sections of the plan (amplifier reset, settling, CPU budget and
+the drawn cell) were read by one reviewer with no part in them. The table
+gives each finding, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R10
+     - A bank pair drawn side by side puts two Metal5 plates 1 um apart,
+       about 0.12 fF from the bit node straight to the summing node, which
+       does not follow the MIM corner.
+     - blocks s1_trim_span and s1_trim_step after extraction
+     - LAYOUT_R10
+     - mdac1_range on the extraction at every corner and seed; the layout
+       script's coupling report
+   * - R11
+     - On a drawn cell an AC bench cannot reach the boosted feedback gates or
+       the summing nodes.
+     - blocks s1_loop_pm
+     - mdac1_core brings out the summing nodes, the feedback gates, the
+       outputs apart from the feedback side and the CMFB sense node apart from
+       its control node. The benches hold them at the transient's voltages and
+       print the error in op_error_mv. bootstrap stays a listed leaf.
+     - mdac1_loop and ota1_ac on the extraction
+   * - R12
+     - The CPU plan sums to more than 200 core-minutes, and adc_run passes
+       15 minutes.
+     - blocks landing on a 2-core CI
+     - The budget of the plan's section 7, met by simulation speed first.
+     - .ci/run prints CPU minutes
+   * - R13
+     - A plain NMOS reset is about 10 kohm at ss_cold near VCM, so the
+       second stage stays steered.
+     - risks s1_settling at ss_cold
+     - Two 10 um NMOS switches on a boosted gate. The amplifier's gain from a
+       50 mV input while reset is 0.05 at ss_cold.
+     - mdac1_settle prints the residue at the rise of p2
+   * - R14
+     - A 60 MHz loop with 90 degrees has a 2.65 ns time constant, and 16 ns
+       of linear time leave 0.24 %.
+     - risks s1_settling at ss_hot
+     - The compensation returns to the cascode sources and the second stage
+       carries 1.5 times its current, for tails of 1.44 to 2.05 ns. The
+       integrator crossing's estimate is printed beside the two-pole one.
+     - mdac1_settle and mdac1_loop at every corner
+
