@@ -6,7 +6,10 @@ mdac1_settle  stage-1 residue 20 ns after a full-scale step
 * steps from -0.49 V to +0.49 V for the fifth conversion, whose amplify phase
 * is held for 170 ns. The run up to the read 20 ns after the DAC connects is
 * the same as with a free-running clock, and the held phase gives the final
-* value. benches/settle_figures.py reads the figures from settle.txt.
+* value. benches/settle_figures.py reads the figures from settle.txt. The DAC
+* is taken to connect when p2 and the sub-ADC's ready are both high, since the
+* drive node inside the drawn cell has no name on its extraction. The gates
+* after them add 0.1 to 0.2 ns, so the read comes that much early.
 
 .include ../spice/subadc.spice
 .include ../spice/mdac1.spice
@@ -83,10 +86,10 @@ xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(xstage.xmdac1.sump) v(xstage.xmdac1.sumn) v(xstage.p2)
-+ v(xstage.xmdac1.xcore.xarray.xp)
++ v(xstage.rdy1)
 * ends 175 ns after c4 + half
 tran 0.2n 727n uic
 wrdata settle.txt v(o1p) v(o1n) v(xstage.xmdac1.sump) v(xstage.xmdac1.sumn) v(xstage.p2)
-+ v(xstage.xmdac1.xcore.xarray.xp)
++ v(xstage.rdy1)
 .endc
 .end

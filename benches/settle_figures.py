@@ -10,14 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from vetra import bench, settling, spicedata  # noqa: E402
 
-COLUMNS = ["o1p", "o1n", "sump", "sumn", "p2", "dac"]
+COLUMNS = ["o1p", "o1n", "sump", "sumn", "p2", "rdy"]
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise bench.BenchError("not run by signoff: no SIGNOFF_DIR")
-    figures = settling.amplify_figures(spicedata.read_table(Path(folder) / "settle.txt", COLUMNS))
+    table = spicedata.read_table(Path(folder) / "settle.txt", COLUMNS)
+    figures = settling.amplify_figures(dict(table, dac=settling.both_high(table["p2"], table["rdy"])))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -54,6 +54,13 @@ def tail_time_constant(times, errors, after, high=TAIL_FROM * FULL_SCALE, low=TA
     return (stop - start) / math.log(high / low)
 
 
+def both_high(first, second):
+    """The lower of two traces on the same time points, high only while both are."""
+    if first[0] != second[0]:
+        raise ValueError("the traces have different time points")
+    return first[0], [min(a, b) for a, b in zip(first[1], second[1])]
+
+
 def amplify_figures(table):
     """Figures of the last amplify phase from a table with o1p, o1n, sump, sumn, p2 and dac."""
     p2_level = max(table["p2"][1]) / 2
@@ -62,7 +69,7 @@ def amplify_figures(table):
     if not starts:
         raise ValueError("p2 never rises")
     start = starts[-1]
-    connects = [time for time in rising_edges(table["dac"], dac_level) if time > start]
+    connects = [time for time in rising_edges(table["dac"], dac_level) if time >= start]
     if not connects:
         raise ValueError("the DAC never connects in the last amplify phase")
     dac = connects[0]

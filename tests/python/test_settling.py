@@ -123,3 +123,16 @@ def test_two_pole_overdamped_follows_the_slow_root():
 def test_two_pole_refuses_no_loop(ugf, pm):
     with pytest.raises(ValueError):
         settling.two_pole(ugf, pm)
+
+
+def test_both_high_takes_the_later_rise_in_either_order():
+    times = [0, 1, 2, 3, 4]
+    early, late = (times, [0, 1.2, 1.2, 1.2, 1.2]), (times, [0, 0, 0, 1.2, 1.2])
+    for first, second in ((early, late), (late, early)):
+        both = settling.both_high(first, second)
+        assert settling.rising_edges(both, 0.6) == pytest.approx([2.5])
+
+
+def test_both_high_refuses_traces_on_other_times():
+    with pytest.raises(ValueError):
+        settling.both_high(([0, 1], [0, 1]), ([0, 2], [0, 1]))
