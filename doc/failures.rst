@@ -230,3 +230,45 @@ steps with one hold a gate leave 0.2 to 0.6 mV. The CMFB did not settle in
 2.5 cycles from the replica's reference (outputs at 0.640 V at ff_hot), so a
 secant step to outputs at VCM starts it.
 
+1.17 Drawing the stage-1 cell
+-----------------------------
+
+Each fault below was met while drawing mdac1_core and reading its extraction.
+
+* Metal5 shields inside the trim bank loaded every pair's middle node with
+  0.69 fF to VSS. The bank has no shields inside, and its plates alternate
+  a b b a, so a bit plate faces only bit plates and a summing-node plate only
+  summing-node plates.
+* Tracks beside the bank plates coupled bit 4 to the summing node by 2.68 fF,
+  because the extractor counts fringe from an edge to the nearest shape on its
+  own layer. Bank wiring now runs as column lines under plates of its own
+  kind, fenced by VSS guards, with the tracks in channels under Metal4
+  shields, and the Metal4 via landings carry guards of their own.
+* Magic merged vias of two nets 0.22 um apart, which KLayout's DRC passed, so
+  LVS saw shorts. Vias of different nets are kept further apart.
+* The kit's cmim cell insets its TopMetal1 on large capacitors, so the top
+  strap missed it and the capacitor was open. The strap runs 1.2 um into it.
+* The ntap1 cell draws nBuLay, which broke NBL.c between wells on different
+  nets. The cell draws its own n-tap without it.
+* Shields in the main rows loaded Cf's bottom plates to 850 fF and the summing
+  node to 559 fF, and the Cs and Cf tracks coupled by 352 fF. The main rows
+  have no shields, and the Cf track runs at the other edge of each channel
+  (356 fF and 392 fF).
+* The first extraction read 57.9 degrees at ff_hot against 72.5 on the
+  schematic. Port labels on the nets' own tracks in place of risers, CMFB
+  switches beside their capacitors and tracks 0.7 um apart give 62.6 degrees.
+  A 0.35 um gap between devices cut the loop gain at 1 kHz by 17 dB on the
+  extraction, for a cause not found, so the gap is 0.7 um.
+* With 12 um fingers in ota1's first stage, the extraction's operating point
+  in ota1_ac failed at ss_cold. The fingers are 6 um.
+* The middle node of a bank pair carries 0.28 to 0.44 fF on the extraction,
+  against the 0.02 fF of vetra-mdac architecture, section 4. Shields, a Metal4
+  shield in the bank channels, a wider Metal5 strip and wider TopMetal1 shapes
+  each raised it or left it. Growing the outer bank plates by 1 um cut the
+  drift of the bank against Cf over the MIM corners instead. The span rows on
+  the extraction at ss_cold and ff_hot, whose MIM corners differ, show what
+  remains.
+* mdac1_settle read the DAC's connection on a node inside the drawn cell,
+  which has another name on the flat extraction, so it gave no figure there.
+  It reads p2 and the sub-ADC's ready instead.
+

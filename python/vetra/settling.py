@@ -63,13 +63,12 @@ def both_high(first, second):
 
 def amplify_figures(table):
     """Figures of the last amplify phase from a table with o1p, o1n, sump, sumn, p2 and dac."""
-    p2_level = max(table["p2"][1]) / 2
-    dac_level = max(table["dac"][1]) / 2
-    starts = rising_edges(table["p2"], p2_level)
+    level = max(table["p2"][1]) / 2
+    starts = rising_edges(table["p2"], level)
     if not starts:
         raise ValueError("p2 never rises")
     start = starts[-1]
-    connects = [time for time in rising_edges(table["dac"], dac_level) if time >= start]
+    connects = [time for time in rising_edges(table["dac"], level) if time >= start]
     if not connects:
         raise ValueError("the DAC never connects in the last amplify phase")
     dac = connects[0]
