@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 from . import bench, spicedata
 
-RAMP      = 200e-9
+RAMP      = 100e-9
 SETTLE_IN = 5e-9
 READ_BACK = 2e-9
 WARM_UP   = 4
@@ -77,11 +77,11 @@ def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
     for bit, name in ((1, "test1"), (0, "test0")):
         lines += [f"v{name}_source {name}_board 0 {_pwl(['{vdd}' if TEST[c.test] >> bit & 1 else '0' for c in every], ramp)}",
                   f"r{name} {name}_board {name} 1k"]
-    # Gear at reltol 1e-3 with a 2 ns largest step reads spans within 0.001 %
-    # of gear at 1e-4 in less than half the time. Trap at 1e-3 read the gains
-    # 0.02 % high at tt and scattered them by 0.02 % at ss_cold, and a 1 ns
-    # largest step scattered residues by 10 uV there.
-    lines += [".option reltol=1e-3 method=gear"]
+    # Against gear at reltol 1e-4 with 0.5 ns steps, these options read spans
+    # within 0.0013 % at about 0.4 times the CPU time. At reltol 1e-3 the
+    # spans were up to 0.003 % off, and ss_cold seed 5 stopped on a timestep
+    # too small while the supply ramped. Trap at 1e-3 read gains 0.02 % high.
+    lines += [".option reltol=5e-4 trtol=15 method=gear"]
     lines += ["xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias trim4 trim3 trim2 trim1 trim0 test1 test0",
               "+ o1p o1n d1h d1l stage1_fixture"]
     return lines, plan

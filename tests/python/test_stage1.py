@@ -42,14 +42,14 @@ def test_an_operating_point_start_holds_its_levels_from_zero():
 def test_the_input_changes_in_the_tracking_phase_of_its_own_conversion():
     lines, _ = stage1.body([PLUS, MINUS], ramp=200e-9, warm_up=2)
     times = [float(word) for word in re.findall(r"(\S+) 0\.525000", source(lines, "vinp_source"))]
-    assert times[0] == pytest.approx(stage1.start() + bench.PERIOD + stage1.SETTLE_IN + 200e-12)
+    assert times[0] == pytest.approx(stage1.start(200e-9) + bench.PERIOD + stage1.SETTLE_IN + 200e-12)
 
 
 def test_residues_are_read_at_the_end_of_each_amplify_phase(tmp_path):
     _, plan = stage1.body([PLUS, MINUS, PLUS], ramp=200e-9, warm_up=2)
     path = tmp_path / "run.txt"
-    stop = stage1.read_time(len(plan.conversions) - 1) + 1e-9
+    stop = stage1.read_time(len(plan.conversions) - 1, 200e-9) + 1e-9
     rows = [n * 1e-9 for n in range(int(stop / 1e-9) + 1)]
     path.write_text("".join(f"{t:.6e} {0.6 + t * 1e3:.9f} {t:.6e} {0.6:.9f}\n" for t in rows))
     found = stage1.residues(path, plan)
-    assert found == pytest.approx([stage1.read_time(n) * 1e3 for n in (2, 3, 4)])
+    assert found == pytest.approx([stage1.read_time(n, 200e-9) * 1e3 for n in (2, 3, 4)])
