@@ -22,6 +22,8 @@ import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev
 # grid (a width off it is rounded, within LVS's 1 %). Nets are the
 # schematic's, shortened.
 # A capacitor lists its top and bottom plates, a resistor its two ends.
+# topn has its drain and source swapped, so that both top-plate switches turn
+# their summing-node strip towards the reset bootstrap between them.
 
 DEVICES = """
 # name       type  w       l      fingers  drain    gate     source   body
@@ -129,7 +131,7 @@ ahin         p     12      0.13   3        san      ypb      vrefp    vdd
 alon         n     6       0.13   2        san      xp       vrefn    vss
 bhin         p     12      0.13   3        sbn      xnb      vrefp    vdd
 blon         n     6       0.13   2        sbn      yn       vrefn    vss
-topn         n     4       0.13   1        sumn     p1e      vcmi     vss
+topn         n     4       0.13   1        vcmi     p1e      sumn     vss
 tgn0n        n     2       0.13   1        tn0      trim0    san      vss
 tgn0p        p     4       0.13   1        tn0      trimb0   san      vdd
 tgn1n        n     2       0.13   1        tn1      trim1    san      vss
@@ -559,10 +561,24 @@ class Half:
                     self.via(middle, y, "tm1", "tm2")
                 if left[1] == "vss":
                     self.box("m5", 2 * d * PITCH, y - 0.5, (2 * d + 1) * PITCH, y + 0.5)
-                    self.via(middle, y - reach + 0.2, "m4", "m5")
+                    self.draw_dummy_tie(d, y, reach)
             if kind == "main":
                 first = min(c for c, u in enumerate(units) if u[0] == "sum") * PITCH
                 self.box("tm2", first - 1.0, y - 1.0, self.right + 2.5, y + 1.0)
+
+    def draw_dummy_tie(self, d, y, reach):
+        """Join a dummy domino to vss, which would otherwise float beside the summing node.
+
+        A domino at the end of a row joins the ring unit beside it on
+        TopMetal1, and one inside a row lands on the Metal4 shield of the
+        channel below.
+        """
+        if d == 0:
+            self.box("tm1", -PITCH + HALF_PAD, y - HALF_PAD, HALF_PAD, y + HALF_PAD)
+        elif d == COLUMNS // 2 - 1:
+            self.box("tm1", (COLUMNS - 1) * PITCH - HALF_PAD, y - HALF_PAD, COLUMNS * PITCH - HALF_PAD, y + HALF_PAD)
+        else:
+            self.via((2 * d + 0.5) * PITCH, y - reach + 0.2, "m4", "m5")
 
     def draw_apron(self, r):
         """Bottom plates of the outer bank rows, grown away from the bank.
@@ -743,6 +759,10 @@ RISE      = 0.60               # Metal3 riser pitch
 GAP_DEV   = 0.70               # between two devices of a row
 GAP_WELL  = 2.50               # between NWells on different nets
 TAP_EVERY = 14.0               # substrate and well taps at most this far apart
+FENCE     = 1.20               # Metal4 vss lines either side of a summing-node riser
+SHIELD    = 1.50               # half width of the Metal3 vss shield under it
+HOLE      = 0.55               # half side of the shield's opening at a summing-node via
+CLEAR     = 3.00               # vss fences past the ends of a summing-node track
 
 
 class Item:
@@ -866,10 +886,18 @@ class Stack:
 
     Channel k lies below row k; channel len(rows) lies above the top row. fixed
     lists risers that come down from the stack's top edge, as (net, x).
+
+    A guarded net (the summing nodes) rises on Metal4 over a Metal3 vss shield
+    between Metal4 vss lines, from its lowest channel to the top edge, and no
+    other riser comes near it. Its tracks take levels of their own, after every
+    other track of their group, between vss fences, and no riser crosses them.
+    A coupling from the decision or the outputs to a summing node would change
+    the jump of the forced-decision reading and the gain unequally.
     """
 
-    def __init__(self, rows, bottom, fixed=(), blocked=()):
+    def __init__(self, rows, bottom, fixed=(), blocked=(), guarded=()):
         self.rows, self.bottom, self.fixed, self.blocked = rows, bottom, list(fixed), list(blocked)
+        self.guarded = set(guarded)
         self.channels = [{"top": {}, "bottom": {}} for _ in range(len(rows) + 1)]
         for k, row in enumerate(rows):
             for x, net, side, _ in row.pins():
@@ -893,35 +921,68 @@ class Stack:
         taken = [(x, k + 0.5, k + 0.5) for x, k in self.blocked]
         where = self.nets_channels()
         for net, x in self.fixed:
-            k, group = max(where[net])
-            taken.append((x, k, top))
+            if net in self.guarded:
+                k = min(k for k, _ in where[net])
+                places = where[net]
+                reach = SHIELD + 0.45 - RISE
+                taken += [(x - reach + 2 * reach * i / 8, k, top) for i in range(9)]
+            else:
+                k, group = max(where[net])
+                places = [(k, group)]
+                taken.append((x, k, top))
             self.risers.append((net, x, k, top, "top"))
-            self.channels[k][group][net].append(x)
+            for channel, group in places:
+                self.channels[channel][group][net].append(x)
+        assert self.guarded <= {net for net, _ in self.fixed}, "a guarded net rises from the top edge"
+        spans = {}
+        for net in self.guarded:
+            for k, g in where[net]:
+                xs = self.channels[k][g][net]
+                lo, hi = spans.get((k, g), (min(xs), max(xs)))
+                spans[(k, g)] = (min(lo, min(xs)), max(hi, max(xs)))
+        zones = [(k, lo - 0.25 - CLEAR - 0.6, hi + 0.25 + CLEAR + 0.6) for (k, g), (lo, hi) in spans.items()]
+        for net, x, k0, k1, end in self.risers:
+            assert net in self.guarded or not any(lo < x < hi and k > k0 for k, lo, hi in zones), f"{net} crosses a summing node"
         for net, places in sorted(where.items()):
-            if len(places) < 2:
+            if len(places) < 2 or net in self.guarded:
                 continue
             k0, k1 = min(k for k, _ in places), max(k for k, _ in places)
+            groups = {}
+            for k, g in places:
+                groups.setdefault(k, set()).add(g)
+            crossed = {k for k in range(k0, k1 + 1)
+                       if k0 < k < k1 or (k == k0 and "bottom" in groups[k]) or (k == k1 and "top" in groups[k])}
+            forbidden = [(lo, hi) for k, lo, hi in zones if k in crossed]
             xs = [x for k, g in places for x in self.channels[k][g][net]]
-            x = self.free_place(sum(xs) / len(xs), k0, k1, taken)
+            x = self.free_place(sum(xs) / len(xs), k0, k1, taken, forbidden)
             taken.append((x, k0, k1))
             self.risers.append((net, x, k0, k1, None))
             for k, g in places:
                 self.channels[k][g][net].append(x)
 
-    def free_place(self, want, k0, k1, taken):
+    def free_place(self, want, k0, k1, taken, forbidden=()):
         candidates = sorted((round(want / RISE) + i) * RISE for i in range(-400, 400))
         for x in sorted(candidates, key=lambda c: abs(c - want)):
-            if all(abs(x - tx) >= RISE - 0.01 or t1 < k0 or t0 > k1 for tx, t0, t1 in taken):
+            if all(abs(x - tx) >= RISE - 0.01 or t1 < k0 or t0 > k1 for tx, t0, t1 in taken) and \
+                    not any(lo < x < hi for lo, hi in forbidden):
                 return x
         raise RuntimeError(f"no room for a riser near {want}")
 
     def assign_levels(self):
-        """Tracks of a channel group by the left edge rule, top group from the top."""
-        for channel in self.channels:
+        """Tracks of a channel group by the left edge rule, top group from the top.
+
+        Guarded tracks come last, one level each, with a vss fence on the level
+        before and after each of them.
+        """
+        self.fences = []
+        for k, channel in enumerate(self.channels):
             for group in ("top", "bottom"):
-                levels = []
+                levels, guarded = [], []
                 for net, xs in sorted(channel[group].items(), key=lambda kv: min(kv[1])):
                     lo, hi = min(xs) - 0.25, max(max(xs) + 0.25, min(xs) + 0.55)
+                    if net in self.guarded:
+                        guarded.append((net, lo, hi, xs))
+                        continue
                     for index, ends in enumerate(levels):
                         if lo > ends + 0.45:
                             levels[index] = hi
@@ -930,7 +991,16 @@ class Stack:
                         index = len(levels)
                         levels.append(hi)
                     channel[group][net] = (index, lo, hi, xs)
-                channel[group + "_count"] = len(levels)
+                count = len(levels)
+                if guarded:
+                    first, last = min(g[1] for g in guarded) - CLEAR, max(g[2] for g in guarded) + CLEAR
+                    self.fences.append((k, group, count, first, last))
+                    for net, lo, hi, xs in guarded:
+                        channel[group][net] = (count + 1, lo, hi, xs)
+                        self.fences.append((k, group, count + 2, first, last))
+                        count += 2
+                    count += 1
+                channel[group + "_count"] = count
 
     def place_rows(self):
         y = self.bottom
@@ -967,6 +1037,22 @@ class Stack:
                 for net, (index, lo, hi, xs) in channel[group].items():
                     y = self.level_y(k, group, index)
                     drawing.box("m2", lo, y - 0.1, hi, y + 0.1)
+        for k, group, index, lo, hi in self.fences:
+            drawing.box("m2", lo, self.level_y(k, group, index) - 0.1, hi, self.level_y(k, group, index) + 0.1)
+        for k, channel in enumerate(self.channels):
+            for group in ("top", "bottom"):
+                fences = [f for f in self.fences if f[:2] == (k, group)]
+                if not fences:
+                    continue
+                first, last = fences[0][3], fences[0][4]
+                ys = [self.level_y(k, group, f[2]) for f in fences]
+                for x in (first, last - 0.2):
+                    drawing.box("m2", x, min(ys) - 0.1, x + 0.2, max(ys) + 0.1)
+                for net in self.guarded & set(channel[group]):
+                    index, lo, hi, xs = channel[group][net]
+                    y = self.level_y(k, group, index)
+                    drawing.box("m2", first, y - 0.1, lo - 0.45, y + 0.1)
+                    drawing.box("m2", hi + 0.45, y - 0.1, last, y + 0.1)
         for net, x, k0, k1, end in self.risers:
             ys = []
             for k in range(max(k0, 0), min(k1, len(self.channels) - 1) + 1):
@@ -974,12 +1060,53 @@ class Stack:
                     if net in self.channels[k][group]:
                         y = self.level_y(k, group, self.channels[k][group][net][0])
                         ys.append(y)
-                        drawing.via(x, y, "m2", "m3", {"m2": "h", "m3": "v"})
+                        if net not in self.guarded:
+                            drawing.via(x, y, "m2", "m3", {"m2": "h", "m3": "v"})
+            if net in self.guarded:
+                self.draw_corridor(drawing, x, ys)
+                continue
             if end == "top":
                 ys.append(self.top_edge)
             elif end == "bottom":
                 ys.append(self.bottom)
             drawing.box("m3", x - 0.15, min(ys) - 0.1, x + 0.15, max(ys) + 0.1)
+
+    def draw_corridor(self, drawing, x, ys):
+        """A guarded riser from its lowest track to the top edge, with its shield.
+
+        The shield opens only where the riser drops to its own tracks, and
+        joins the fences of every channel that it crosses.
+        """
+        bottom, top = min(ys), self.top_edge
+        for y in ys:
+            drawing.via(x, y, "m2", "m4", {"m2": "h", "m4": "v"})
+        drawing.box("m4", x - 0.15, bottom - 0.1, x + 0.15, top)
+        for side in (-1, 1):
+            drawing.box("m4", x + side * FENCE - 0.15, bottom - 1.0, x + side * FENCE + 0.15, top)
+        holes = sorted(ys)
+        start = bottom - 1.2
+        for y in holes + [top - 0.9 + HOLE]:
+            if y - HOLE > start:
+                drawing.box("m3", x - SHIELD, start, x + SHIELD, y - HOLE)
+            if y in holes:
+                drawing.box("m3", x - SHIELD, y - HOLE, x - HOLE, y + HOLE)
+                drawing.box("m3", x + HOLE, y - HOLE, x + SHIELD, y + HOLE)
+            start = y + HOLE
+        y = bottom - 0.6
+        while y < top - 1.3:
+            if all(abs(y - hole) > HOLE + 0.4 for hole in holes):
+                for side in (-1, 1):
+                    drawing.via(x + side * FENCE, y, "m3", "m4", {"m3": "v", "m4": "v"})
+            y += 4.0
+        ties = [self.level_y(k, group, channel[group]["vss"][0]) for k, channel in enumerate(self.channels)
+                for group in ("top", "bottom") if "vss" in channel[group]
+                and channel[group]["vss"][1] < x - SHIELD < x + SHIELD < channel[group]["vss"][2]]
+        ties = [y for y in ties if bottom - 1.0 < y < top - 1.3]
+        assert ties, "a shield with no vss track under it"
+        ties += [self.level_y(k, group, index) for k, group, index, lo, hi in self.fences if lo < x < hi]
+        for y in ties:
+            for side in (-1, 1):
+                drawing.via(x + side * FENCE, y, "m2", "m3", {"m2": "h"})
 
 
 # ------------------------------------------------------------------------------
@@ -1032,8 +1159,9 @@ def all_devices():
 # stand for chunks of devices, X for a dummy finger whose terminals all sit on
 # one net, so that the pair and the first-stage loads are common-centroid.
 
-EDGE   = 100.0                 # half width of the transistor rows
-SINKS  = "XDABACBCDDCBCBADAACBDX"
+EDGE    = 100.0                # half width of the transistor rows
+PASSAGE = 11.0                 # capacitors clear of the middle, where the outputs pass the corridors
+SINKS   = "XDABACBCDDCBCBADAACBDX"
 
 
 def floorplan(devices):
@@ -1104,7 +1232,7 @@ def floorplan(devices):
     rows = [
         row("n", None, [logic_n], None),
         row("p", None, [logic_p], None),
-        row("n", [switches_n(False)], [[item("topp")] + reset_n + [item("topn")]], [switches_n(True)]),
+        row("n", [switches_n(False)], [[item("topp")], reset_n, [item("topn")]], [switches_n(True)]),
         row("p", [switches_p(False)], reset_p, [switches_p(True)]),
         row("n", [boot_n(False)], [[item("mb2"), item("mb3"), item("mr5a")]
                                    + pattern(SINKS, {"A": "mspa", "B": "mspb", "C": "msna", "D": "msnb"})
@@ -1124,8 +1252,8 @@ def floorplan(devices):
         return Row("n", [(0.0, groups)]).items[-1].x + 1.0
 
     def caps(left, middle_left, middle_right, right):
-        return Row("n", [(-EDGE + 8, left), (-5.0 - measured(middle_left), middle_left),
-                         (5.0, middle_right), (EDGE - 8 - measured(right), right)])
+        return Row("n", [(-EDGE + 8, left), (-PASSAGE - measured(middle_left), middle_left),
+                         (PASSAGE, middle_right), (EDGE - 8 - measured(right), right)])
 
     rows.append(caps([[item("bfbp.boost")]], [[item("crp2"), item("crp"), item("cmp")]],
                      [[item("cmn"), item("crn"), item("crn2")]], [[item("bfbn.boost")]]))
@@ -1161,14 +1289,18 @@ def build(path):
     blocked = [(x, k) for k, row in enumerate(rows) for item in row.items if item.kind == "cap"
                for x in [item.x - 0.5 + 0.3 * i for i in range(int((item.span + 1.0) / 0.3) + 1)]]
 
-    stack = Stack(rows, 0.0, spines, blocked)
+    stack = Stack(rows, 0.0, spines, blocked, guarded=("sump", "sumn"))
     stack.draw(drawing)
     bottom = stack.top_edge + 7.0
     halves = [Half(drawing, side, 0.0, bottom) for side in "pn"]
     for half in halves:
         half.draw()
         for name in half.spines:
-            u = half.right + 1.5 if name == "sum" else half.spine_u(name)
+            if name == "sum":
+                x = half.x(half.right + 1.5)
+                drawing.box("m4", x - 0.15, stack.top_edge - 0.1, x + 0.15, half.spine_bottom - 1.0)
+                continue
+            u = half.spine_u(name)
             drawing.box("m3", half.x(u) - 0.15, stack.top_edge - 0.1, half.x(u) + 0.15, half.spine_bottom + 0.3)
         x = half.x(10.5 * PITCH)
         y = half.centres[-1] - HALF_PLATE - BUS / 2
