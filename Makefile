@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 include mk/logic.mk
 
-.PHONY: all setup arrays layout sim test unit signoff crossings memory range-carries clean
+.PHONY: all setup arrays layout sim test unit couplings signoff crossings memory range-carries clean
 
 all: rtl
 
@@ -48,7 +48,13 @@ sim: setup rtl layout
 unit: setup
 	$(PYTHON) -m pytest -q tests/python
 
-test: setup rtl unit logic-test signoff
+test: setup rtl unit logic-test couplings signoff
+
+# Bank and summing-node couplings of the drawn stage-1 cell's extraction
+couplings: layout
+	$(SIGNOFF) extract signoff/mdac1.toml mdac1_core
+	$(PYTHON) tools/bank_coupling.py build/extracted/mdac1_core.spice
+	$(PYTHON) tools/sum_coupling.py build/extracted/mdac1_core.spice
 
 signoff: rtl layout
 	@for config in signoff/*.toml; do \

@@ -96,13 +96,18 @@ The stage-1 cell `mdac1_core` is drawn from the kit's PCells into
 `build/gds/mdac1_core.gds` by `make layout` (`layout/mdac1_core.py`), and
 `make test` draws it before the sign-off. `signoff/mdac1.toml` checks it on its
 own: DRC, LVS, extraction, the OTA's gain read in place and a planted layout
-fault. The trim bank's bit-to-summing-node couplings are printed from the
-extraction by
+fault. The trim bank's bit-to-summing-node couplings, and every other
+coupling on the summing nodes grouped by what the other net does, are printed
+from the extraction by
 
     signoff extract signoff/mdac1.toml
     python3 tools/bank_coupling.py build/extracted/mdac1_core.spice
+    python3 tools/sum_coupling.py build/extracted/mdac1_core.spice
 
-and `doc/layout.png` is rendered by `tools/layout_png.py`.
+Each exits non-zero past its bound: 0.01 fF a bank pair, 0.02 fF from a net
+that moves with the decision or from unnamed metal, 0.1 fF from an output or
+input, and 0.1 fF between the two sides for a clocked net. `doc/layout.png` is
+rendered by `tools/layout_png.py`.
 
 ## 5 Bench minutes
 
