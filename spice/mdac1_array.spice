@@ -419,11 +419,6 @@ xcfp189 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp190 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp191 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp192 sump sfp cap_cmim w=1.15u l=1.15u
-* Cf trim, a quarter unit as four units in series
-xcqp0 qp1 sump cap_cmim w=1.15u l=1.15u
-xcqp1 qp1 qp2 cap_cmim w=1.15u l=1.15u
-xcqp2 qp3 qp2 cap_cmim w=1.15u l=1.15u
-xcqp3 qp3 sfp cap_cmim w=1.15u l=1.15u
 * Trim bit 0, 1 series pairs joined at their top plates
 xctp0_0a mp0_0 tp0 cap_cmim w=1.15u l=1.15u
 xctp0_0b mp0_0 sump cap_cmim w=1.15u l=1.15u
@@ -902,11 +897,6 @@ xcfn189 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn190 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn191 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn192 sumn sfn cap_cmim w=1.15u l=1.15u
-* Cf trim, a quarter unit as four units in series
-xcqn0 qn1 sumn cap_cmim w=1.15u l=1.15u
-xcqn1 qn1 qn2 cap_cmim w=1.15u l=1.15u
-xcqn2 qn3 qn2 cap_cmim w=1.15u l=1.15u
-xcqn3 qn3 sfn cap_cmim w=1.15u l=1.15u
 * Trim bit 0, 1 series pairs joined at their top plates
 xctn0_0a mn0_0 tn0 cap_cmim w=1.15u l=1.15u
 xctn0_0b mn0_0 sumn cap_cmim w=1.15u l=1.15u

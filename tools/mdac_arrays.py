@@ -13,11 +13,13 @@ from pathlib import Path
 
 UNIT = "w=1.15u l=1.15u"
 
-# Quarter units added to stage 1's Cf, each four units in series. They centre
-# the trim span on 4.015 % over the corners and seeds (vetra-mdac architecture,
-# section 4 rule 3). Read the span again on the extraction at tt, ss_cold and
-# ff_hot, and set this anew if it moved.
-CF_QUARTER_UNITS = 1
+# Quarter units added to stage 1's Cf, each four units in series, centre the
+# trim span in 4.000 to 4.030 % over the corners and seeds (vetra-mdac
+# architecture, section 4 rule 3). On the schematic with its wire estimates
+# none centres it best: one read ss_cold down to 3.9985 %, and a Cf one
+# quarter unit smaller would move every span up by 0.005 %. Read the span again
+# on the extraction at tt, ss_cold and ff_hot, and set this anew if it moved.
+CF_QUARTER_UNITS = 0
 
 
 def mos(name, drain, gate, source, body, kind, width, length="0.13u"):
