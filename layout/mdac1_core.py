@@ -216,7 +216,7 @@ CS_A      = 92                 # Cs half A units
 CS_B      = 93                 # Cs half B units
 CF        = 193                # Cf units
 BANK_BITS = 5                  # pairs per bit: 1, 2, 4, 8, 16
-QUARTERS  = 1                  # quarter units of Cf, CF_QUARTER_UNITS of tools/mdac_arrays.py
+QUARTERS  = 0                  # quarter units of Cf, CF_QUARTER_UNITS of tools/mdac_arrays.py
 
 UNIT      = 1.15               # MIM side, um
 PLATE     = 2.35               # Metal5 bottom plate drawn by the PCell
@@ -370,10 +370,11 @@ def plan_main():
 
 
 def plan_bank():
-    """Bank rows: one domino per pair, bit 0 in the middle, the quarter unit beside it."""
+    """Bank rows: one domino per pair, bit 0 in the middle, and beside it the
+    quarter unit of Cf or, without one, two dummy dominoes."""
     dominoes = COLUMNS // 2
     centre = (BANK_ROWS // 2, dominoes // 2)
-    assert QUARTERS == 1, "the bank rows hold one quarter unit of Cf beside bit 0"
+    assert QUARTERS in (0, 1), "the bank rows hold at most one quarter unit of Cf beside bit 0"
     quarter = [(centre[0], centre[1] - 1), (centre[0], centre[1] + 1)]
     slots = [(b, d) for b in range(BANK_ROWS) for d in range(dominoes)]
     upper = [s for s in slots if s < centre and s not in quarter]
@@ -382,8 +383,8 @@ def plan_bank():
     grid = {centre: ("pair", 0)}
     for slot, bit in zip(upper, deficit_order(counts, len(upper))):
         grid[slot] = grid[(BANK_ROWS - 1 - slot[0], dominoes - 1 - slot[1])] = ("pair", bit)
-    grid[quarter[0]] = ("quarter", 0)
-    grid[quarter[1]] = ("quarter", 1)
+    for index, slot in enumerate(quarter):
+        grid[slot] = ("quarter" if QUARTERS else "dummy", index)
     return grid
 
 
@@ -407,6 +408,8 @@ def domino_nets(entry, number, d):
     if kind == "pair":
         middle = f"m{index}_{number}"
         units = [(middle, f"t{index}", "up"), (middle, "sum", "down")]
+    elif kind == "dummy":
+        units = [("vss", "vss", "")] * 2
     elif index == 0:
         units = [("q1", "q2", "up"), ("q1", "sum", "down")]
     else:
@@ -467,7 +470,7 @@ def plan_channels(rows):
             tracks = upper + ["vss"] + bits + ["vss"]
             channels.append((tracks, OUTER, "over", len(tracks)))
         elif above[0] == "bank":
-            tracks = ["vss", "sum", "vss", "sf", "vss"]
+            tracks = ["vss", "sum", "vss", "sf", "vss"] if QUARTERS else ["vss", "sum", "vss"]
             channels.append((tracks, OUTER, "under", 0))
         else:
             upper = [name for name in upper if name not in lower]
@@ -553,7 +556,7 @@ class Half:
                 assert left[0] == right[0], "a domino joins top plates of one net"
                 middle = (2 * d + 0.5) * PITCH
                 self.box("tm1", 2 * d * PITCH - HALF_PAD, y - HALF_PAD, (2 * d + 1) * PITCH + HALF_PAD, y + HALF_PAD)
-                reach = HALF_PLATE + GAP + 0.3 if left[0] == "vss" else HALF_PLATE
+                reach = HALF_PLATE + GAP + 0.3 if left[0] == "vss" and kind == "main" else HALF_PLATE
                 self.box("m5", middle - STRIP / 2, y - reach, middle + STRIP / 2, y + reach)
                 self.box("m5", middle - LANDING / 2, y - LANDING / 2, middle + LANDING / 2, y + LANDING / 2)
                 self.via(middle, y, "m5", "tm1")
@@ -561,7 +564,8 @@ class Half:
                     self.via(middle, y, "tm1", "tm2")
                 if left[1] == "vss":
                     self.box("m5", 2 * d * PITCH, y - 0.5, (2 * d + 1) * PITCH, y + 0.5)
-                    self.draw_dummy_tie(d, y, reach)
+                    if kind == "main":
+                        self.draw_dummy_tie(d, y, reach)
             if kind == "main":
                 first = min(c for c, u in enumerate(units) if u[0] == "sum") * PITCH
                 self.box("tm2", first - 1.0, y - 1.0, self.right + 2.5, y + 1.0)
@@ -571,7 +575,8 @@ class Half:
 
         A domino at the end of a row joins the ring unit beside it on
         TopMetal1, and one inside a row lands on the Metal4 shield of the
-        channel below.
+        channel below. A dummy in the bank rows lands on a vss line of its
+        column instead.
         """
         if d == 0:
             self.box("tm1", -PITCH + HALF_PAD, y - HALF_PAD, HALF_PAD, y + HALF_PAD)
@@ -692,6 +697,9 @@ class Half:
                     u = first + pitch * i
                     rows = [r for r, unit in units if unit[1] == name and unit[2] == direction]
                     if name == "vss":
+                        for r, unit in units:
+                            if unit == ("vss", "vss", "") and i == 0:
+                                self.via(u, self.centres[r], "m4", "m5", {"m4": "v"})
                         far = [y for n, y in self.track_levels(channel) if n == "vss"]
                         end = max(far) if direction == "up" else min(far)
                         start = self.centres[bank[-1]] - HALF_PLATE + 0.3 if direction == "up" else self.centres[bank[0]] + HALF_PLATE - 0.3
