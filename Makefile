@@ -77,12 +77,12 @@ CARRY_CODES ?= 0 7 8 15 16 23 24 31
 RANGE_SEEDS ?= 50
 
 memory: rtl layout
-	$(SIGNOFF) sim signoff/adc.toml mdac1_memory -j 2 --out build/memory
+	$(SIGNOFF) sim signoff/adc.toml mdac1_memory -j $(JOBS) --out build/memory
 	@for log in build/memory/spec/mdac1_memory/*/command.log; do echo "$$log"; cat "$$log"; done
 
 range-carries: rtl layout
 	RANGE_CODES="$(CARRY_CODES)" $(SIGNOFF) sim signoff/adc.toml mdac1_range --corner tt \
-	    --samples $(RANGE_SEEDS) -j 2 --out build/range_carries
+	    --samples $(RANGE_SEEDS) -j $(JOBS) --out build/range_carries
 	$(PYTHON) tools/range_table.py build/range_carries/spec/mdac1_range $(RANGE_SEEDS)
 
 clean:

@@ -158,8 +158,11 @@ measured, and the table gives the fix and the test or run that covers each.
      - Trim readings carry a memory of the previous residue and trim word,
        and the span's spread over seeds is 2.4 times the capacitors' own.
      - blocks s1_trim_span
-     - MEMORY_FIX
-     - mdac1_memory; mdac1_range; make range-seeds (50 seeds, recorded)
+     - The amplifier reset and gear integration removed it. mdac1_memory on
+       the extraction reads 0.0006 % or less at every corner, and the span's
+       sigma over five seeds is 0.0036 to 0.0041 %.
+     - make memory (mdac1_memory at every corner); mdac1_range; make
+       range-carries (50 seeds at every carry, recorded in the datasheet)
    * - V3
      - The stage-1 operating point fails for seeds 4 and 5 at ss_cold.
      - blocks three range rows
@@ -201,9 +204,14 @@ gives each finding, its fix and the test or run that covers it.
        about 0.12 fF from the bit node straight to the summing node, which
        does not follow the MIM corner.
      - blocks s1_trim_span and s1_trim_step after extraction
-     - LAYOUT_R10
-     - mdac1_range on the extraction at every corner and seed; the layout
-       script's coupling report
+     - A pair is one domino of two units under one top plate. Bit plates and
+       summing-node plates alternate a b b a along every bank row, so no plate
+       faces its partner or a summing-node plate, and column lines run under
+       plates of their own kind. The extraction couples each bit node to the
+       summing node by 0.0092 fF a pair or less. Cf of 187 units and a
+       three-quarter unit centre the span on the extraction.
+     - make couplings (tools/bank_coupling.py and tools/sum_coupling.py in
+       make test); mdac1_range on the extraction at every corner and seed
    * - R11
      - On a drawn cell an AC bench cannot reach the boosted feedback gates or
        the summing nodes.

@@ -81,8 +81,14 @@ two readings of code 0, and 2.03360 for both readings of code 31. The second
 pair gives a span of 4.01 %. Four warm-up conversions in place of two did not
 mend it: the sign-off run in CI read 3.90 to 3.96 % at every corner. Code 0
 read first keeps the higher gain, so the bank carries a memory of the earlier
-word rather than a settling error. Its cause is not found, and the row stands
-in the pending list.
+word rather than a settling error. Since then the amplifier is held reset
+whenever p2 is low (section 1.5), so every amplify phase starts from zero, and
+the stage-1 decks integrate with gear at reltol 5e-4 in place of trap at 1e-3.
+Which of the two removed the memory was not separated. mdac1_memory on the
+extraction reads a memory of 0.0002 to 0.0006 % of the previous residue, and
+0.0004 to 0.0006 % after a change of trim word, at the four corners, and the
+span's sigma over five seeds is 0.0036 to 0.0041 %, within the capacitors'
+0.005 %. The span itself is centred in section 1.18.
 
 1.7 Operating point of the whole converter
 ------------------------------------------
@@ -271,4 +277,43 @@ Each fault below was met while drawing mdac1_core and reading its extraction.
 * mdac1_settle read the DAC's connection on a node inside the drawn cell,
   which has another name on the flat extraction, so it gave no figure there.
   It reads p2 and the sub-ADC's ready instead.
+* On the first extraction mdac1_trim at tt chose word 24 and read a gain
+  error of +1.02 %, and adc_run read codes 1 LSB off, because charges that
+  the summing nodes took from other nets broke the relation G - 1 = J that
+  the trim reads. The largest were 4.70 fF from the DAC drive xpb to sump,
+  2.19 fF from outn to sumn, 12.2 fF against 1.66 fF from the reset
+  bootstrap's boost plate, unequal CMFB plates, and pieces of floating metal
+  of about 0.6 fF each. The summing nodes now rise in Metal4 corridors
+  between vss fences that no other riser enters, and every dummy is tied to
+  vss. tools/sum_coupling.py reads 0.0072 fF or less from a decision net,
+  0.0017 fF from an output, no floating metal, and 0.021 fF between the sides
+  for a clocked net, and mdac1_trim at tt chose word 15 and read -0.033 %.
+
+1.18 Trim span on the extraction
+--------------------------------
+
+With Cf of 193 units, which centred the span on the schematic, the extraction
+read 3.873 to 3.895 % at tt, ss_cold and ff_hot (nine runs), 3.2 % under the
+schematic, because the middle node of every bank pair carries 0.1 to 0.8 fF
+of wiring to vss. Cf of 187 units, with Cs 179, read 4.008 and 4.017 % at tt
+and moved the span exactly as its ratio, but one unit of Cf moves the span by
+0.021 %, so whole units leave it outside 4.000 to 4.030 % at ff_hot or
+ss_cold. A three-quarter unit of Cf (one unit in series with three) now takes
+the two bank dominoes beside bit 0, which were vss dummies. With Cf of 186
+units it read 4.035 to 4.048 %, since the pairs beside those dominoes lost
+their load to vss and the bank grew by 0.55 %. Cf of 187 units and three
+quarters, with Cs of 179, reads 4.007 to 4.027 % over the four corners and
+five seeds.
+
+1.19 Supply ramp at ss_cold, seed 3
+-----------------------------------
+
+With Cf of 187 units and three quarters, mdac1_range at ss_cold with seed 3
+stopped at 56.7 ns of the 100 ns supply ramp on a timestep too small at node
+vdd, with trtol at 15. trtol of 10 or 7 passes it. At ss_cold seed 1 the
+three read the same span within 0.0001 %, and trtol of 10 costs 10 % more
+time, so the stage-1 decks run at trtol 10. To keep CI's time, they warm up
+on two conversions in place of four, since mdac1_memory on the extraction
+reads a memory of 0.0006 % or less at every corner, and at ss_cold seed 1 the
+span moved by 0.0008 % and the run took 22 % less time.
 

@@ -212,11 +212,11 @@ invt4        inv    0.3    0.6    trim4                 trimb4
 # Capacitor array
 # ------------------------------------------------------------------------------
 # Counts of one side, as in spice/mdac1_array.spice
-CS_A      = 92                 # Cs half A units
-CS_B      = 93                 # Cs half B units
-CF        = 193                # Cf units
+CS_A      = 89                 # Cs half A units
+CS_B      = 90                 # Cs half B units
+CF        = 187                # Cf units
 BANK_BITS = 5                  # pairs per bit: 1, 2, 4, 8, 16
-QUARTERS  = 0                  # quarter units of Cf, CF_QUARTER_UNITS of tools/mdac_arrays.py
+FRACTION  = 1                  # three-quarter unit of Cf, CF_THREE_QUARTERS of tools/mdac_arrays.py
 
 UNIT      = 1.15               # MIM side, um
 PLATE     = 2.35               # Metal5 bottom plate drawn by the PCell
@@ -353,17 +353,20 @@ def plan_main():
     rows = 2 * MAIN_ROWS
     dominoes = COLUMNS // 2
     spare = rows * COLUMNS - (CS_A + CS_B + CF)
-    dummies = {(0, 0), (0, dominoes - 1), (MAIN_ROWS // 2, 0), (MAIN_ROWS // 2, dominoes - 1)}
+    dummies = {(r, d) for r in (0, 2, 4) for d in (0, dominoes - 1)} | {(6, 0)}
     dummies |= {(rows - 1 - r, dominoes - 1 - d) for r, d in dummies}
     odd = (MAIN_ROWS - 1, dominoes // 2)
-    assert spare == 2 * len(dummies) + 2, "dummy dominoes must fill the spare slots"
+    counts = {"a": CS_A, "b": CS_B, "f": CF}
+    singles = [kind for kind, count in counts.items() if count % 2] or ["dummy", "dummy"]
+    assert len(singles) == 2, "the odd units of two kinds share one domino"
+    assert spare == 2 * len(dummies) + 2 + singles.count("dummy"), "dummy dominoes must fill the spare slots"
     grid = [[None] * COLUMNS for _ in range(rows)]
     for r, d in dummies | {odd}:
         grid[r][2 * d] = grid[r][2 * d + 1] = "dummy"
     mirror = (rows - 1 - odd[0], dominoes - 1 - odd[1])
-    grid[mirror[0]][2 * mirror[1]], grid[mirror[0]][2 * mirror[1] + 1] = "b", "f"
+    grid[mirror[0]][2 * mirror[1]], grid[mirror[0]][2 * mirror[1] + 1] = singles
     upper = [(r, c) for r in range(MAIN_ROWS) for c in range(COLUMNS) if grid[r][c] is None]
-    order = deficit_order({"a": CS_A // 2, "b": CS_B // 2, "f": CF // 2}, len(upper))
+    order = deficit_order({kind: count // 2 for kind, count in counts.items()}, len(upper))
     for (r, c), kind in zip(upper, order):
         grid[r][c] = grid[rows - 1 - r][COLUMNS - 1 - c] = kind
     return grid
@@ -371,20 +374,20 @@ def plan_main():
 
 def plan_bank():
     """Bank rows: one domino per pair, bit 0 in the middle, and beside it the
-    quarter unit of Cf or, without one, two dummy dominoes."""
+    three-quarter unit of Cf or, without one, two dummy dominoes."""
     dominoes = COLUMNS // 2
     centre = (BANK_ROWS // 2, dominoes // 2)
-    assert QUARTERS in (0, 1), "the bank rows hold at most one quarter unit of Cf beside bit 0"
-    quarter = [(centre[0], centre[1] - 1), (centre[0], centre[1] + 1)]
+    assert FRACTION in (0, 1), "the bank rows hold at most one three-quarter unit of Cf beside bit 0"
+    fraction = [(centre[0], centre[1] - 1), (centre[0], centre[1] + 1)]
     slots = [(b, d) for b in range(BANK_ROWS) for d in range(dominoes)]
-    upper = [s for s in slots if s < centre and s not in quarter]
+    upper = [s for s in slots if s < centre and s not in fraction]
     counts = {bit: 2 ** bit // 2 for bit in range(1, BANK_BITS)}
     assert 2 * len(upper) == 2 ** BANK_BITS - 2, "bank rows must hold every pair"
     grid = {centre: ("pair", 0)}
     for slot, bit in zip(upper, deficit_order(counts, len(upper))):
         grid[slot] = grid[(BANK_ROWS - 1 - slot[0], dominoes - 1 - slot[1])] = ("pair", bit)
-    for index, slot in enumerate(quarter):
-        grid[slot] = ("quarter" if QUARTERS else "dummy", index)
+    for index, slot in enumerate(fraction):
+        grid[slot] = ("fraction" if FRACTION else "dummy", index)
     return grid
 
 
@@ -402,7 +405,9 @@ def domino_nets(entry, number, d):
     bank row, a b b a a b, and the rows repeat each other, so a plate faces
     only plates of its own kind across every gap and needs no shield. A bit
     plate is wired up its column to the channel above the bank rows, a summing
-    plate down its column to the channel below them.
+    plate down its column to the channel below them. The three-quarter unit of
+    Cf keeps that order, with its sf plates on the bit columns, one unit to
+    the summing node and three to sf under top plates joined below bit 0.
     """
     kind, index = entry
     if kind == "pair":
@@ -411,9 +416,9 @@ def domino_nets(entry, number, d):
     elif kind == "dummy":
         units = [("vss", "vss", "")] * 2
     elif index == 0:
-        units = [("q1", "q2", "up"), ("q1", "sum", "down")]
+        units = [("q1", "sf", "up"), ("q1", "sum", "down")]
     else:
-        units = [("q3", "q2", "up"), ("q3", "sf", "down")]
+        units = [("q1", "sf", "up"), ("q1", "sf", "down")]
     return units[::-1] if d % 2 else units
 
 
@@ -444,7 +449,7 @@ def plan_rows():
     return rows
 
 
-TRACK_ORDER = ["sf", "sa", "sb", "t4", "t3", "t2", "t1", "t0", "q2", "sum"]
+TRACK_ORDER = ["sf", "sa", "sb", "t4", "t3", "t2", "t1", "t0", "sum"]
 
 
 def plan_channels(rows):
@@ -466,11 +471,12 @@ def plan_channels(rows):
         if above[0] == below[0] == "bank":
             channels.append(([], INNER, "inner", 0))
         elif below[0] == "bank":
-            bits = sorted({u[1] for u in bank_units if u[2] == "up"}, key=TRACK_ORDER.index)
-            tracks = upper + ["vss"] + bits + ["vss"]
+            bits = sorted({u[1] for u in bank_units if u[2] == "up"} - {"sf"}, key=TRACK_ORDER.index)
+            feedback = ["sf"] if any(u[1:] == ("sf", "up") for u in bank_units) else []
+            tracks = upper + ["vss"] + bits + feedback + ["vss"]
             channels.append((tracks, OUTER, "over", len(tracks)))
         elif above[0] == "bank":
-            tracks = ["vss", "sum", "vss", "sf", "vss"] if QUARTERS else ["vss", "sum", "vss"]
+            tracks = ["vss", "sum", "vss", "sf", "vss"] if FRACTION else ["vss", "sum", "vss"]
             channels.append((tracks, OUTER, "under", 0))
         else:
             upper = [name for name in upper if name not in lower]
@@ -532,6 +538,7 @@ class Half:
 
     def draw(self):
         self.draw_units()
+        self.draw_fraction_tie()
         self.draw_shields()
         self.draw_channels()
         self.draw_buses()
@@ -565,25 +572,44 @@ class Half:
                 if left[1] == "vss":
                     self.box("m5", 2 * d * PITCH, y - 0.5, (2 * d + 1) * PITCH, y + 0.5)
                     if kind == "main":
-                        self.draw_dummy_tie(d, y, reach)
+                        self.draw_dummy_tie(r, d, y, reach)
             if kind == "main":
                 first = min(c for c, u in enumerate(units) if u[0] == "sum") * PITCH
                 self.box("tm2", first - 1.0, y - 1.0, self.right + 2.5, y + 1.0)
 
-    def draw_dummy_tie(self, d, y, reach):
+    def draw_fraction_tie(self):
+        """Join the top plates of the three-quarter unit's two dominoes.
+
+        They lie either side of bit 0, so a Metal2 line runs under bit 0 from
+        one middle strip to the other, below the bank's Metal3 column lines.
+        """
+        strips = [((2 * d + 0.5) * PITCH, self.centres[r] - 0.7)
+                  for r, (kind, units) in enumerate(self.rows) if kind == "bank"
+                  for d in range(COLUMNS // 2) if units[2 * d][0] == "q1"]
+        if not strips:
+            return
+        for u, y in strips:
+            self.via(u, y, "m2", "m5", {"m5": "v"})
+        (u1, y1), (u2, _) = min(strips), max(strips)
+        self.box("m2", u1, y1 - 0.1, u2, y1 + 0.1)
+
+    def draw_dummy_tie(self, r, d, y, reach):
         """Join a dummy domino to vss, which would otherwise float beside the summing node.
 
         A domino at the end of a row joins the ring unit beside it on
         TopMetal1, and one inside a row lands on the Metal4 shield of the
-        channel below. A dummy in the bank rows lands on a vss line of its
-        column instead.
+        channel below, or above for the first row below the bank. A dummy in
+        the bank rows lands on a vss line of its column instead.
         """
         if d == 0:
             self.box("tm1", -PITCH + HALF_PAD, y - HALF_PAD, HALF_PAD, y + HALF_PAD)
         elif d == COLUMNS // 2 - 1:
             self.box("tm1", (COLUMNS - 1) * PITCH - HALF_PAD, y - HALF_PAD, COLUMNS * PITCH - HALF_PAD, y + HALF_PAD)
-        else:
+        elif self.channels[r][2] in ("over", "under"):
             self.via((2 * d + 0.5) * PITCH, y - reach + 0.2, "m4", "m5")
+        else:
+            assert self.channels[r - 1][2] in ("over", "under"), "a dummy inside a row needs a shield beside it"
+            self.via((2 * d + 0.5) * PITCH, y + reach - 0.2, "m4", "m5")
 
     def draw_apron(self, r):
         """Bottom plates of the outer bank rows, grown away from the bank.
@@ -660,12 +686,9 @@ class Half:
             self.draw_bank()
         for (r, name), places in self.ends.items():
             y = self.levels[r][name]
-            if name != "q2":
-                self.spines.setdefault(name, []).append(y)
+            self.spines.setdefault(name, []).append(y)
             if name == "sum":
                 self.box("m2", min(places) - 0.3, y - 0.1, self.right + 1.5, y + 0.1)
-            elif name == "q2":
-                self.box("m2", min(places) - 0.3, y - 0.1, max(places) + 0.3, y + 0.1)
             else:
                 self.box("m2", self.spine_u(name) - 0.3, y - 0.1, max(places) + 0.3, y + 0.1)
         for r in range(len(self.channels)):

@@ -3,8 +3,8 @@
 * ==============================================================================
 * Written by tools/mdac_arrays.py; edit the generator, not this file.
 * Caps are minimum MIM units (1.15 um square, 2.17 fF) so ratios hold over
-* the cap corners. Pair and quarter-unit middle nodes have no DC path, so
-* the simulation options carry rshunt.
+* the cap corners. The middle nodes of the pairs and of the three-quarter
+* unit have no DC path, so the simulation options carry rshunt.
 
 .include gates.spice
 
@@ -38,7 +38,7 @@ xinvt4 trim4 trimb4 vdd vss inv
 * ------------------------------------------------------------------------------
 * Side p
 * ------------------------------------------------------------------------------
-* Cs half A, 92 units
+* Cs half A, 89 units
 xcap0 sump sap cap_cmim w=1.15u l=1.15u
 xcap1 sump sap cap_cmim w=1.15u l=1.15u
 xcap2 sump sap cap_cmim w=1.15u l=1.15u
@@ -128,10 +128,7 @@ xcap85 sump sap cap_cmim w=1.15u l=1.15u
 xcap86 sump sap cap_cmim w=1.15u l=1.15u
 xcap87 sump sap cap_cmim w=1.15u l=1.15u
 xcap88 sump sap cap_cmim w=1.15u l=1.15u
-xcap89 sump sap cap_cmim w=1.15u l=1.15u
-xcap90 sump sap cap_cmim w=1.15u l=1.15u
-xcap91 sump sap cap_cmim w=1.15u l=1.15u
-* Cs half B, 93 units
+* Cs half B, 90 units
 xcbp0 sump sbp cap_cmim w=1.15u l=1.15u
 xcbp1 sump sbp cap_cmim w=1.15u l=1.15u
 xcbp2 sump sbp cap_cmim w=1.15u l=1.15u
@@ -222,10 +219,7 @@ xcbp86 sump sbp cap_cmim w=1.15u l=1.15u
 xcbp87 sump sbp cap_cmim w=1.15u l=1.15u
 xcbp88 sump sbp cap_cmim w=1.15u l=1.15u
 xcbp89 sump sbp cap_cmim w=1.15u l=1.15u
-xcbp90 sump sbp cap_cmim w=1.15u l=1.15u
-xcbp91 sump sbp cap_cmim w=1.15u l=1.15u
-xcbp92 sump sbp cap_cmim w=1.15u l=1.15u
-* Cf, 193 units
+* Cf, 187 units
 xcfp0 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp1 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp2 sump sfp cap_cmim w=1.15u l=1.15u
@@ -413,12 +407,11 @@ xcfp183 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp184 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp185 sump sfp cap_cmim w=1.15u l=1.15u
 xcfp186 sump sfp cap_cmim w=1.15u l=1.15u
-xcfp187 sump sfp cap_cmim w=1.15u l=1.15u
-xcfp188 sump sfp cap_cmim w=1.15u l=1.15u
-xcfp189 sump sfp cap_cmim w=1.15u l=1.15u
-xcfp190 sump sfp cap_cmim w=1.15u l=1.15u
-xcfp191 sump sfp cap_cmim w=1.15u l=1.15u
-xcfp192 sump sfp cap_cmim w=1.15u l=1.15u
+* Cf trim, three quarters of a unit, one unit in series with three
+xcqp0 qp1 sump cap_cmim w=1.15u l=1.15u
+xcqp1 qp1 sfp cap_cmim w=1.15u l=1.15u
+xcqp2 qp1 sfp cap_cmim w=1.15u l=1.15u
+xcqp3 qp1 sfp cap_cmim w=1.15u l=1.15u
 * Trim bit 0, 1 series pairs joined at their top plates
 xctp0_0a mp0_0 tp0 cap_cmim w=1.15u l=1.15u
 xctp0_0b mp0_0 sump cap_cmim w=1.15u l=1.15u
@@ -511,7 +504,7 @@ xmtopp sump p1e vcmi vss sg13_lv_nmos w=4u l=0.13u as={4u*0.34u} ad={4u*0.34u} p
 * ------------------------------------------------------------------------------
 * Side n
 * ------------------------------------------------------------------------------
-* Cs half A, 92 units
+* Cs half A, 89 units
 xcan0 sumn san cap_cmim w=1.15u l=1.15u
 xcan1 sumn san cap_cmim w=1.15u l=1.15u
 xcan2 sumn san cap_cmim w=1.15u l=1.15u
@@ -601,10 +594,7 @@ xcan85 sumn san cap_cmim w=1.15u l=1.15u
 xcan86 sumn san cap_cmim w=1.15u l=1.15u
 xcan87 sumn san cap_cmim w=1.15u l=1.15u
 xcan88 sumn san cap_cmim w=1.15u l=1.15u
-xcan89 sumn san cap_cmim w=1.15u l=1.15u
-xcan90 sumn san cap_cmim w=1.15u l=1.15u
-xcan91 sumn san cap_cmim w=1.15u l=1.15u
-* Cs half B, 93 units
+* Cs half B, 90 units
 xcbn0 sumn sbn cap_cmim w=1.15u l=1.15u
 xcbn1 sumn sbn cap_cmim w=1.15u l=1.15u
 xcbn2 sumn sbn cap_cmim w=1.15u l=1.15u
@@ -695,10 +685,7 @@ xcbn86 sumn sbn cap_cmim w=1.15u l=1.15u
 xcbn87 sumn sbn cap_cmim w=1.15u l=1.15u
 xcbn88 sumn sbn cap_cmim w=1.15u l=1.15u
 xcbn89 sumn sbn cap_cmim w=1.15u l=1.15u
-xcbn90 sumn sbn cap_cmim w=1.15u l=1.15u
-xcbn91 sumn sbn cap_cmim w=1.15u l=1.15u
-xcbn92 sumn sbn cap_cmim w=1.15u l=1.15u
-* Cf, 193 units
+* Cf, 187 units
 xcfn0 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn1 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn2 sumn sfn cap_cmim w=1.15u l=1.15u
@@ -886,12 +873,11 @@ xcfn183 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn184 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn185 sumn sfn cap_cmim w=1.15u l=1.15u
 xcfn186 sumn sfn cap_cmim w=1.15u l=1.15u
-xcfn187 sumn sfn cap_cmim w=1.15u l=1.15u
-xcfn188 sumn sfn cap_cmim w=1.15u l=1.15u
-xcfn189 sumn sfn cap_cmim w=1.15u l=1.15u
-xcfn190 sumn sfn cap_cmim w=1.15u l=1.15u
-xcfn191 sumn sfn cap_cmim w=1.15u l=1.15u
-xcfn192 sumn sfn cap_cmim w=1.15u l=1.15u
+* Cf trim, three quarters of a unit, one unit in series with three
+xcqn0 qn1 sumn cap_cmim w=1.15u l=1.15u
+xcqn1 qn1 sfn cap_cmim w=1.15u l=1.15u
+xcqn2 qn1 sfn cap_cmim w=1.15u l=1.15u
+xcqn3 qn1 sfn cap_cmim w=1.15u l=1.15u
 * Trim bit 0, 1 series pairs joined at their top plates
 xctn0_0a mn0_0 tn0 cap_cmim w=1.15u l=1.15u
 xctn0_0b mn0_0 sumn cap_cmim w=1.15u l=1.15u

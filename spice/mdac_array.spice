@@ -3,8 +3,8 @@
 * ==============================================================================
 * Written by tools/mdac_arrays.py; edit the generator, not this file.
 * Caps are minimum MIM units (1.15 um square, 2.17 fF) so ratios hold over
-* the cap corners. Pair and quarter-unit middle nodes have no DC path, so
-* the simulation options carry rshunt.
+* the cap corners. The middle nodes of the pairs and of the three-quarter
+* unit have no DC path, so the simulation options carry rshunt.
 
 .include gates.spice
 

@@ -13,13 +13,13 @@ from pathlib import Path
 
 UNIT = "w=1.15u l=1.15u"
 
-# Quarter units added to stage 1's Cf, each four units in series, centre the
-# trim span in 4.000 to 4.030 % over the corners and seeds (vetra-mdac
-# architecture, section 4 rule 3). On the schematic with its wire estimates
-# none centres it best: one read ss_cold down to 3.9985 %, and a Cf one
-# quarter unit smaller would move every span up by 0.005 %. Read the span again
-# on the extraction at tt, ss_cold and ff_hot, and set this anew if it moved.
-CF_QUARTER_UNITS = 0
+# A three-quarter unit of Cf (one unit in series with three in parallel)
+# centres the trim span in 4.000 to 4.030 % (vetra-mdac architecture, section
+# 4 rule 3). With Cf of 193 units the extraction read the span 3.2 % below the
+# schematic, since the middle node of every bank pair carries 0.1 to 0.8 fF of
+# wiring to vss. One unit of Cf moves the span by 0.021 %, and whole units
+# alone leave it outside the window at ff_hot or ss_cold.
+CF_THREE_QUARTERS = 1
 
 
 def mos(name, drain, gate, source, body, kind, width, length="0.13u"):
@@ -37,17 +37,16 @@ def title(text):
     return ["", rule, f"* {text}", rule]
 
 
-def side(name, s, sizes, bank_bits, quarters):
+def side(name, s, sizes, bank_bits, fraction):
     """Capacitors and switches of one side (p or n)."""
     lines = title(f"Side {name}")
     lines += [f"* Cs half A, {sizes['a']} units"] + units(f"ca{s}", f"sum{s}", f"sa{s}", sizes["a"])
     lines += [f"* Cs half B, {sizes['b']} units"] + units(f"cb{s}", f"sum{s}", f"sb{s}", sizes["b"])
     lines += [f"* Cf, {sizes['f']} units"] + units(f"cf{s}", f"sum{s}", f"sf{s}", sizes["f"])
-    for k in range(quarters):
-        q, x = (f"q{s}{k}_", f"xcq{s}{k}_") if k else (f"q{s}", f"xcq{s}")
-        lines += ["* Cf trim, a quarter unit as four units in series"]
-        lines += [f"{x}0 {q}1 sum{s} cap_cmim {UNIT}", f"{x}1 {q}1 {q}2 cap_cmim {UNIT}",
-                  f"{x}2 {q}3 {q}2 cap_cmim {UNIT}", f"{x}3 {q}3 sf{s} cap_cmim {UNIT}"]
+    if fraction:
+        lines += ["* Cf trim, three quarters of a unit, one unit in series with three"]
+        lines += [f"xcq{s}0 q{s}1 sum{s} cap_cmim {UNIT}"]
+        lines += [f"xcq{s}{k} q{s}1 sf{s} cap_cmim {UNIT}" for k in (1, 2, 3)]
     for bit in range(bank_bits):
         lines += [f"* Trim bit {bit}, {2 ** bit} series pairs joined at their top plates"]
         for pair in range(2 ** bit):
@@ -100,7 +99,7 @@ xrdy     rdyb normal ready vdd vss nand2
 xdrive   pa dh dl ready xp xpb xn xnb yp ypb yn ynb vdd vss dacdrive"""
 
 
-def array(name, about, sizes, bank_bits, quarters, top_phase, forcing):
+def array(name, about, sizes, bank_bits, fraction, top_phase, forcing):
     ports = "vdd vss sap san sbp sbn sfp sfn gp gn sump sumn vrefp vrefn vcmi"
     ports += " " + " ".join(f"trim{bit}" for bit in reversed(range(bank_bits))) if bank_bits else ""
     ports += " test1 test0" if forcing else ""
@@ -109,8 +108,8 @@ def array(name, about, sizes, bank_bits, quarters, top_phase, forcing):
     lines = [rule, f"* {name}.spice    {about}", rule,
              "* Written by tools/mdac_arrays.py; edit the generator, not this file.",
              "* Caps are minimum MIM units (1.15 um square, 2.17 fF) so ratios hold over",
-             "* the cap corners. Pair and quarter-unit middle nodes have no DC path, so",
-             "* the simulation options carry rshunt.", "",
+             "* the cap corners. The middle nodes of the pairs and of the three-quarter",
+             "* unit have no DC path, so the simulation options carry rshunt.", "",
              ".include gates.spice", "", f".subckt {name} {ports}"]
     lines += title("Decision and DAC drive")
     lines += FORCING.split("\n") if forcing else ["xdrive pa hi lo rdy xp xpb xn xnb yp ypb yn ynb vdd vss dacdrive"]
@@ -118,7 +117,7 @@ def array(name, about, sizes, bank_bits, quarters, top_phase, forcing):
         lines += title("Trim complements")
         lines += [f"xinvt{bit} trim{bit} trimb{bit} vdd vss inv" for bit in range(bank_bits)]
     for s, label in (("p", "p"), ("n", "n")):
-        lines += side(label, s, sizes, bank_bits, quarters)
+        lines += side(label, s, sizes, bank_bits, fraction)
         lines += switches(s, sizes, top_phase)
         lines += wires(s, sizes) if sizes["wire"] else []
     lines += ["", f".ends {name}", ""]
@@ -126,7 +125,7 @@ def array(name, about, sizes, bank_bits, quarters, top_phase, forcing):
 
 
 # Stage 1 is drawn, so its extraction carries the wiring and it has no estimates
-STAGE1 = {"a": 92, "b": 93, "f": 193,
+STAGE1 = {"a": 89, "b": 90, "f": 187,
           "switch": {"link": "12u", "pmos": "12u", "nmos": "6u", "top": "4u"},
           "wire": {}}
 BACKEND = {"a": 19, "b": 18, "f": 37,
@@ -135,13 +134,13 @@ BACKEND = {"a": 19, "b": 18, "f": 37,
 
 
 def main():
-    if not 0 <= CF_QUARTER_UNITS <= 3:
-        raise SystemExit(f"CF_QUARTER_UNITS = {CF_QUARTER_UNITS}: four or more quarter units make a whole unit of Cf")
+    if CF_THREE_QUARTERS not in (0, 1):
+        raise SystemExit(f"CF_THREE_QUARTERS = {CF_THREE_QUARTERS}: the bank rows hold at most one")
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "spice"))
     args = parser.parse_args()
     out = Path(args.out)
-    (out / "mdac1_array.spice").write_text(array("mdac1_array", "Stage-1 capacitor array, trim bank and switches", STAGE1, 5, CF_QUARTER_UNITS, "p1e", True))
+    (out / "mdac1_array.spice").write_text(array("mdac1_array", "Stage-1 capacitor array, trim bank and switches", STAGE1, 5, CF_THREE_QUARTERS, "p1e", True))
     (out / "mdac_array.spice").write_text(array("mdac_array", "Stage 2-6 capacitor array and switches", BACKEND, 0, 0, "pse", False))
 
 

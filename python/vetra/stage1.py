@@ -13,7 +13,7 @@ from . import bench, spicedata
 RAMP      = 100e-9
 SETTLE_IN = 5e-9
 READ_BACK = 2e-9
-WARM_UP   = 4
+WARM_UP   = 2               # the memory bench reads no memory past 0.0006 %
 TEST      = {"normal": 0, "minus": 1, "zero": 2, "plus": 3}
 FIXTURE   = ["subadc", "mdac1", "mdac"]
 
@@ -81,7 +81,9 @@ def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
     # within 0.0013 % at about 0.4 times the CPU time. At reltol 1e-3 the
     # spans were up to 0.003 % off, and ss_cold seed 5 stopped on a timestep
     # too small while the supply ramped. Trap at 1e-3 read gains 0.02 % high.
-    lines += [".option reltol=5e-4 trtol=15 method=gear"]
+    # trtol 15 stopped the same way at ss_cold seed 3 on the drawn cell, and
+    # trtol 10 reads the same span within 0.0001 % for 10 % more time.
+    lines += [".option reltol=5e-4 trtol=10 method=gear"]
     lines += ["xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias trim4 trim3 trim2 trim1 trim0 test1 test0",
               "+ o1p o1n d1h d1l stage1_fixture"]
     return lines, plan
