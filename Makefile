@@ -67,6 +67,7 @@ signoff: rtl layout
 crossings: rtl layout
 	-$(SIGNOFF) run records/crossings.toml -j $(JOBS)
 	@cat build/signoff/crossings/spec/table.md
+	$(PYTHON) tools/crossings_table.py build/signoff/crossings/spec/values.csv
 
 # ------------------------------------------------------------------------------
 # Stage-1 trim records outside CI

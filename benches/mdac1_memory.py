@@ -26,7 +26,7 @@ PLAN  = [stage1.Conversion(FULL, 16, "zero"), PROBE,
 def main():
     env = bench.environment()
     lines, plan = stage1.body(PLAN)
-    bench.run(env["dir"], "memory", stage1.deck(env, "mdac1_memory", lines, stage1.control(plan, "memory")))
+    stage1.run(env["dir"], "memory", stage1.deck(env, "mdac1_memory", lines, stage1.control(plan, "memory")))
     found = stage1.residues(Path(env["dir"]) / "memory.txt", plan)
     labels = ["+full", "after +full", "-full", "after -full", "after itself", "code 31", "after code 31", "code 0", "after code 0"]
     for label, value in zip(labels, found):

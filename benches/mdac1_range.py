@@ -26,7 +26,7 @@ def main():
     read = stage.parse_codes(os.environ["RANGE_CODES"]) if "RANGE_CODES" in os.environ else CODES
     conversions = [stage1.Conversion(sign * SWING, code, "zero") for code in read for sign in (1, -1)]
     lines, plan = stage1.body(conversions)
-    bench.run(env["dir"], "range", stage1.deck(env, "mdac1_range", lines, stage1.control(plan, "range")))
+    stage1.run(env["dir"], "range", stage1.deck(env, "mdac1_range", lines, stage1.control(plan, "range")))
     found = stage1.residues(Path(env["dir"]) / "range.txt", plan)
     gains = {code: stage.gain(found[2 * i], found[2 * i + 1], SWING, -SWING) for i, code in enumerate(read)}
     for code, value in gains.items():

@@ -31,7 +31,7 @@ def main():
     lines, plan = stage1.body(search)
     trim_condition = [f"alterparam vdd = {env['trim_vdd']}", "reset", f"option temp = {env['trim_temp']}"]
     text = stage1.deck(env, "mdac1_trim search", lines, stage1.control(plan, "search", trim_condition))
-    bench.run(folder, "search", text)
+    stage1.run(folder, "search", text)
     found = stage1.residues(folder / "search.txt", plan)
     jumps = {code: (found[2 * i] - found[2 * i + 1]) / stage.VREF for i, code in enumerate(ONE_BIT)}
     base, weights = stage.bit_weights(jumps)
@@ -41,7 +41,7 @@ def main():
     chosen = sorted(set(words.values()))
     check = [stage1.Conversion(sign * SWING, word, "zero") for word in chosen for sign in (1, -1)]
     lines, plan = stage1.body(check)
-    bench.run(folder, "corner", stage1.deck(env, "mdac1_trim at the corner", lines, stage1.control(plan, "corner")))
+    stage1.run(folder, "corner", stage1.deck(env, "mdac1_trim at the corner", lines, stage1.control(plan, "corner")))
     found = stage1.residues(folder / "corner.txt", plan)
     errors = {word: stage.gain_error_pct(stage.gain(found[2 * i], found[2 * i + 1], SWING, -SWING)) for i, word in enumerate(chosen)}
     for word, error in errors.items():

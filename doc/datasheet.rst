@@ -107,8 +107,9 @@ charge while the previous stage leaves its amplify phase.
 
 The residue of stage 1 is Vout = (2 + e)k Vin - (1 + e)k D Vref with
 k = 1/(1 + 1/(beta A0)). The bank adds 1 to 16 series pairs of minimum MIM
-units to Cs, so every step is one pair (1.08 fF) against a Cf of 193 units and
-a quarter unit. With TEST forcing D = 0 and then D = +1 on one input, the
+units to Cs, so every step is one pair (1.08 fF) against a Cf of 187 units and
+a three-quarter unit, which centres the span of the drawn cell. With TEST
+forcing D = 0 and then D = +1 on one input, the
 difference of the two residues is J Vref with J = (1 + e)k, and the trim word
 is the one that brings J nearest to 1. The word is chosen at 27 C and 1.2 V
 and then held over temperature and supply.
@@ -313,24 +314,266 @@ between VCM - 50 mV and VCM + 50 mV. Supply power includes 0.05 mW for the
 correction logic, which is its budget. The flow's estimate in logic_flow was
 0.040 mW at 10 MHz with the timer's default activity.
 
+4.2 Stage 1 drawn
+-----------------
+
+The stage-1 MDAC is drawn as one cell, mdac1_core, by layout/mdac1_core.py
+from the kit's PCells. It holds ota1, the common-centroid array with its trim
+bank and dummy ring, the bootstrapped and bottom-plate switches, the amplifier
+reset and the decoder, in 78 486 um2. The picture below is doc/layout.png,
+rendered by tools/layout_png.py from the GDS that make layout writes.
+
+.. image:: layout.png
+   :width: 45 %
+
+The couplings that the extraction puts on the summing nodes were read by make
+couplings on this release. Each bit node of the bank couples to the summing
+node by 0.0092 fF or less a pair, a net that moves with the decision by
+0.0072 fF or less, an output by 0.0017 fF, and a clocked net differs between
+the two sides by 0.021 fF or less. No floating metal couples to either
+summing node.
+
+4.3 Trim range at every carry
+-----------------------------
+
+make range-carries read the stage-1 gain at codes 0, 7, 8, 15, 16, 23, 24 and
+31 over the 50 mismatch seeds of design review R1, at tt on the extraction of
+this release. Every seed met the three range rows. The table gives the spread
+over the seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Mean
+   * - Span, code 0 to code 31 (%)
+     - 4.0086
+     - 4.0271
+     - 4.0183
+   * - Step, span over 31 codes (%)
+     - 0.12931
+     - 0.12991
+     - 0.12962
+   * - Untrimmed gain inside the range, margin (%)
+     - 1.6077
+     - 1.9320
+     - 1.78
+   * - Step into code 8 (%)
+     - 0.1374
+     - 0.1459
+     - 0.1428
+   * - Step into code 16 (%)
+     - 0.1015
+     - 0.1136
+     - 0.1080
+   * - Step into code 24 (%)
+     - 0.1376
+     - 0.1461
+     - 0.1428
+
+The span's sigma over the 50 seeds is 0.0037 %, within the capacitors' own
+0.005 %. The carries into 8 and 24 step by about 1.10 times the mean step,
+and the carry into 16 by about 0.83 times, so a trimmed part can sit up to
+0.073 % from J = 1 next to those carries, past the half step of 0.065 % that
+the gain budget of vetra-mdac architecture, section 5, carries.
+
+4.4 Memory of the previous residue
+----------------------------------
+
+make memory converted one input of -150 mV at code 16 with the decision
+forced to 0 after residues near each end of the range, after itself, and
+after conversions at codes 31 and 0, on the extraction of this release. The
+table gives the change of its residue in % of the change of the residue
+before it (memory), and its largest shift after a change of word in % of its
+own residue.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Memory (%)
+     - After a word change (%)
+   * - tt
+     - 0.00035
+     - 0.00051
+   * - ss_cold
+     - 0.00003
+     - 0.00043
+   * - ss_hot
+     - 0.00016
+     - 0.00014
+   * - ff_hot
+     - 0.00022
+     - 0.00050
+
+At ss_cold the run stopped once on a timestep too small during the supply
+ramp and ran again at trtol 7, as every stage-1 deck does.
+
+4.5 Range crossings
+-------------------
+
+Each block's shortest bench ran once, outside CI, at the crossings of the
+specification's ranges that the kit's corners leave out (make crossings, on
+the schematic netlists of this release). The crossings are ss at 1.08 V and
+-40 C (ss_cold_low), ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ff at
+1.32 V and -40 C, sf and fs at 1.2 V, and the passives against the
+transistors (res and cap bcs with ss, wcs with ff). The table, made by
+tools/crossings_table.py from that run, gives every figure. The comparator's
+decision at ss_cold_low and the bootstrap's stress at every crossing miss
+their rows, as they do at the corners, and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - sf
+     - fs
+     - ss_passives_fast
+     - ff_passives_slow
+   * - ota1_dc_gain (dB)
+     - 78.69
+     - 80.16
+     - 71.21
+     - 80.35
+     - 72.45
+     - 78.47
+     - 71.79
+     - 72.72
+   * - s1_loop_pm (deg)
+     - 85.56
+     - 84.91
+     - 72.91
+     - 76.55
+     - 79.16
+     - 80.18
+     - 76.43
+     - 79.42
+   * - s1_cm_loop_pm (deg)
+     - 100.9
+     - 105.2
+     - 112.7
+     - 110
+     - 109.3
+     - 108.7
+     - 108.5
+     - 109.8
+   * - backend_loop_pm (deg)
+     - 94.23
+     - 91.08
+     - 72.42
+     - 86.48
+     - 86.49
+     - 86.84
+     - 78.25
+     - 80.67
+   * - backend_cm_loop_pm (deg)
+     - 103.7
+     - 112.2
+     - 111.7
+     - 110.6
+     - 110.8
+     - 110.4
+     - 108.3
+     - 113.5
+   * - comparator_decision (ns)
+     - 1.177
+     - 0.6547
+     - 0.5206
+     - 0.3758
+     - 0.5715
+     - 0.5515
+     - 0.9101
+     - 0.3717
+   * - clock_p1_width (ns)
+     - 43.05
+     - 43.53
+     - 43.67
+     - 43.87
+     - 43.54
+     - 43.64
+     - 43.4
+     - 43.58
+   * - clock_p2_width (ns)
+     - 43.19
+     - 43.61
+     - 43.77
+     - 43.94
+     - 43.64
+     - 43.72
+     - 43.55
+     - 43.65
+   * - clock_nonoverlap (ns)
+     - 1.877
+     - 1.432
+     - 1.278
+     - 1.097
+     - 1.407
+     - 1.319
+     - 1.525
+     - 1.388
+   * - clock_early (ns)
+     - 0.5866
+     - 0.3982
+     - 0.3418
+     - 0.3076
+     - 0.3767
+     - 0.3641
+     - 0.4293
+     - 0.3686
+   * - clock_latch (ns)
+     - 0.4722
+     - 0.3435
+     - 0.2971
+     - 0.2556
+     - 0.3255
+     - 0.3202
+     - 0.3846
+     - 0.3022
+   * - bootstrap_stress (V)
+     - 1.522
+     - 1.722
+     - 1.366
+     - 1.67
+     - 1.548
+     - 1.527
+     - 1.462
+     - 1.633
+   * - bootstrap_ron (ohm)
+     - 76.37
+     - 43.95
+     - 71.41
+     - 42.62
+     - 57.42
+     - 53.99
+     - 87.95
+     - 48.77
+   * - subadc_threshold (mV)
+     - 32.48
+     - 32.08
+     - 24.08
+     - 32.08
+     - 32.08
+     - 32.08
+     - 24.3
+     - 24.08
+
+
 5. Limits of this release
 =========================
 
-This release is a first cut in schematic form. The items below are open and
-stand in the pending list.
+The items below are open and stand in the pending list with their reasons.
 
-- Stage-1 settling misses 0.1 % at 20 ns at ss_hot and ss_cold.
-- The trim span reads 3.90 to 3.96 % against at least 4 %. In a hand-run
-  transient at tt, code 0 gained 0.08 % less when read after code 31 than
-  when read first, so the bank keeps a memory of earlier words, and its cause
-  is open.
-- The comparator decides in 1.18 ns at ss_cold against a 1.0 ns budget.
-- The bootstrapped switch puts up to 1.63 V across a device at a clock edge.
-- The real-number model, the production trim procedure on codes, and the
-  layout with its extracted rows are not built.
-- The loop benches drive the array switches from bench gates held at
-  VCM + VDD in place of the bootstrap cells.
-- adc_run needs about 27 clock cycles from power-up, 19 minutes in CI, which
-  is over the 15 minutes planned for one run.
-- mdac1_range gives no figure at ss_cold for mismatch seeds 4 and 5, whose
-  stage-1 operating point does not converge.
+- The comparator decides in 1.18 ns at ss_cold against a 1.0 ns budget, after
+  two of three attempts.
+- The bootstrapped switch puts up to 1.63 V across a device at a clock edge
+  against 1.32 V, after three attempts.
+- The real-number model, its SNDR after trim, and the production trim
+  procedure on codes are not built.
+- Only the stage-1 MDAC is drawn. Stages 2 to 6, the sub-ADCs, the flash,
+  the clock generator and the bias are simulated from their schematics.

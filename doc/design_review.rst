@@ -159,8 +159,9 @@ measured, and the table gives the fix and the test or run that covers each.
        and the span's spread over seeds is 2.4 times the capacitors' own.
      - blocks s1_trim_span
      - The amplifier reset and gear integration removed it. mdac1_memory on
-       the extraction reads 0.0006 % or less at every corner, and the span's
-       sigma over five seeds is 0.0036 to 0.0041 %.
+       the extraction reads 0.0004 % or less of the previous residue and
+       0.0005 % or less after a word change at every corner, and the span's
+       sigma over 50 seeds is 0.0037 %.
      - make memory (mdac1_memory at every corner); mdac1_range; make
        range-carries (50 seeds at every carry, recorded in the datasheet)
    * - V3

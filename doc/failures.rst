@@ -85,8 +85,8 @@ word rather than a settling error. Since then the amplifier is held reset
 whenever p2 is low (section 1.5), so every amplify phase starts from zero, and
 the stage-1 decks integrate with gear at reltol 5e-4 in place of trap at 1e-3.
 Which of the two removed the memory was not separated. mdac1_memory on the
-extraction reads a memory of 0.0002 to 0.0006 % of the previous residue, and
-0.0004 to 0.0006 % after a change of trim word, at the four corners, and the
+extraction reads a memory of 0.00003 to 0.00035 % of the previous residue,
+and 0.00014 to 0.00051 % after a change of trim word, at the four corners, and the
 span's sigma over five seeds is 0.0036 to 0.0041 %, within the capacitors'
 0.005 %. The span itself is centred in section 1.18.
 
@@ -312,8 +312,25 @@ With Cf of 187 units and three quarters, mdac1_range at ss_cold with seed 3
 stopped at 56.7 ns of the 100 ns supply ramp on a timestep too small at node
 vdd, with trtol at 15. trtol of 10 or 7 passes it. At ss_cold seed 1 the
 three read the same span within 0.0001 %, and trtol of 10 costs 10 % more
-time, so the stage-1 decks run at trtol 10. To keep CI's time, they warm up
+time, so the stage-1 decks run at trtol 10. mdac1_memory with no mismatch
+then stopped the same way at 56.9 ns at trtol 10. Ramps of 70, 150 and
+200 ns passed it, and so did chgtol of 1e-16, at 2.3 times the time. The
+event is numerical and moves with the ramp, so a stage-1 deck that stops on a
+timestep too small runs once more at trtol 7, which passed both, and its log
+says so. To keep CI's time, they warm up
 on two conversions in place of four, since mdac1_memory on the extraction
 reads a memory of 0.0006 % or less at every corner, and at ss_cold seed 1 the
 span moved by 0.0008 % and the run took 22 % less time.
 
+
+1.20 Unequal carry steps of the trim bank
+-----------------------------------------
+
+Over the 50 seeds of make range-carries on the extraction, the carries into
+codes 8 and 24 step by 0.137 to 0.146 % and the carry into 16 by 0.102 to
+0.114 %, against a mean step of 0.1296 %. The pairs' middle nodes carry
+unequal loads to vss (0.1 fF inside the bank rows, up to 0.8 fF at their
+ends), so the bits do not weigh exactly 1, 2, 4, 8 and 16 pairs. A trimmed
+part can sit 0.073 % from J = 1 beside those carries, against the half step
+of 0.065 % in the gain budget. Nothing is changed yet, since mdac1_trim's
+trimmed error stays within 0.1 % at every corner, inside the 0.25 % row.

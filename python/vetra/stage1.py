@@ -16,6 +16,8 @@ READ_BACK = 2e-9
 WARM_UP   = 2               # the memory bench reads no memory past 0.0006 %
 TEST      = {"normal": 0, "minus": 1, "zero": 2, "plus": 3}
 FIXTURE   = ["subadc", "mdac1", "mdac"]
+OPTIONS   = ".option reltol=5e-4 trtol=10 method=gear"
+FALLBACK  = ".option reltol=5e-4 trtol=7 method=gear"
 
 
 @dataclass
@@ -83,7 +85,7 @@ def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP):
     # too small while the supply ramped. Trap at 1e-3 read gains 0.02 % high.
     # trtol 15 stopped the same way at ss_cold seed 3 on the drawn cell, and
     # trtol 10 reads the same span within 0.0001 % for 10 % more time.
-    lines += [".option reltol=5e-4 trtol=10 method=gear"]
+    lines += [OPTIONS]
     lines += ["xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias trim4 trim3 trim2 trim1 trim0 test1 test0",
               "+ o1p o1n d1h d1l stage1_fixture"]
     return lines, plan
@@ -94,6 +96,23 @@ def control(plan, name, before=()):
     stop = read_time(len(plan.conversions) - 1, plan.ramp) + 1e-9
     return [*before, "save v(o1p) v(o1n)", f"tran 0.2n {stop:.6g} 0 2n" + " uic" * bool(plan.ramp),
             f"wrdata {name}.txt v(o1p) v(o1n)"]
+
+
+def run(folder, name, text):
+    """Run a stage-1 deck, and once more at trtol 7 if it stops on a timestep too small.
+
+    At ss_cold the supply ramp meets an event near 0.6 V that stops some
+    runs at trtol 10 (one seed of mdac1_range, and mdac1_memory with no
+    mismatch); trtol 7 passed both. The second run is said in the log."""
+    if OPTIONS not in text:
+        raise bench.BenchError(f"{name}: the deck carries no stage-1 options")
+    try:
+        return bench.run(folder, name, text)
+    except bench.BenchError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name}: timestep too small at trtol 10, run again at trtol 7")
+        return bench.run(folder, name, text.replace(OPTIONS, FALLBACK))
 
 
 def residues(path, plan):

@@ -53,3 +53,38 @@ def test_residues_are_read_at_the_end_of_each_amplify_phase(tmp_path):
     path.write_text("".join(f"{t:.6e} {0.6 + t * 1e3:.9f} {t:.6e} {0.6:.9f}\n" for t in rows))
     found = stage1.residues(path, plan)
     assert found == pytest.approx([stage1.read_time(n, 200e-9) * 1e3 for n in (2, 3, 4)])
+
+
+# ------------------------------------------------------------------------------
+# Second run at trtol 7
+# ------------------------------------------------------------------------------
+def test_run_repeats_at_trtol_7_after_a_timestep_too_small(monkeypatch):
+    texts = []
+
+    def fake(folder, name, text):
+        texts.append(text)
+        if len(texts) == 1:
+            raise bench.BenchError(f"{name}: ngspice failed (Timestep too small); see log")
+        return "log"
+
+    monkeypatch.setattr(bench, "run", fake)
+    assert stage1.run("folder", "range", f"deck\n{stage1.OPTIONS}\n.end") == "log"
+    assert stage1.FALLBACK in texts[1] and stage1.OPTIONS not in texts[1]
+
+
+def test_run_raises_other_failures_once(monkeypatch):
+    calls = []
+
+    def fake(folder, name, text):
+        calls.append(name)
+        raise bench.BenchError(f"{name}: ngspice failed (Error); see log")
+
+    monkeypatch.setattr(bench, "run", fake)
+    with pytest.raises(bench.BenchError):
+        stage1.run("folder", "range", f"deck\n{stage1.OPTIONS}\n.end")
+    assert calls == ["range"]
+
+
+def test_run_refuses_a_deck_without_the_stage1_options():
+    with pytest.raises(bench.BenchError):
+        stage1.run("folder", "range", "deck\n.end")
