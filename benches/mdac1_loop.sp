@@ -125,6 +125,13 @@ vhloadp  hloadp 0      {supply + vcm}
 vhloadn  hloadn 0      {supply + vcm}
 rhcm     cms    hcm    1e12
 vhcm     hcm    0      {supply - 0.4}
+ilsump   0      sump   dc 0
+ilsumn   0      sumn   dc 0
+ilgatep  0      gfp    dc 0
+ilgaten  0      gfn    dc 0
+illoadp  0      g2p    dc 0
+illoadn  0      g2n    dc 0
+ilcm     0      cms    dc 0
 
 .control
 set num_threads=1
@@ -133,8 +140,10 @@ save v(xdut.xota.vcr) v(outp) v(outn) v(lp) v(ln) v(sump) v(sumn) v(gfp) v(gfn) 
 
 * Leakage of the open switches outweighs 1 Tohm. Each hold is therefore made
 * stiffer, the leakage current is read across it twice, the second time with
-* the node on the wanted voltage, and the source is then set to carry that
-* current through 1 Tohm, so the operating point lands on the wanted voltage.
+* the node on the wanted voltage, and a current source beside the hold then
+* carries that leakage, so the operating point lands on the wanted voltage.
+* A source of 90 to 215 V behind 1 Tohm, which the leakage at ss_hot once
+* needed, stopped the extracted cell's operating point there.
 * The summing nodes share one hold, so they stay equal.
 
 * start: the CMFB control node on the reference that its refresh copies,
@@ -249,18 +258,18 @@ let hold = 2 * $target_cm - v(cms)
 set hold_cm = "$&hold"
 alter vhcm dc = $hold_cm
 op
-let hold = $target_sum + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
-set hold_sum = "$&hold"
-let hold = $target_gatep + 1e6 * (v(hgatep) - v(gfp))
-set hold_gatep = "$&hold"
-let hold = $target_gaten + 1e6 * (v(hgaten) - v(gfn))
-set hold_gaten = "$&hold"
-let hold = $target_loadp + 1e6 * (v(hloadp) - v(g2p))
-set hold_loadp = "$&hold"
-let hold = $target_loadn + 1e6 * (v(hloadn) - v(g2n))
-set hold_loadn = "$&hold"
-let hold = $target_cm + 1e6 * (v(hcm) - v(cms))
-set hold_cm = "$&hold"
+let current = (v(hsum) - (v(sump) + v(sumn)) / 2) / 1e6
+set current_sum = "$&current"
+let current = (v(hgatep) - v(gfp)) / 1e6
+set current_gatep = "$&current"
+let current = (v(hgaten) - v(gfn)) / 1e6
+set current_gaten = "$&current"
+let current = (v(hloadp) - v(g2p)) / 1e6
+set current_loadp = "$&current"
+let current = (v(hloadn) - v(g2n)) / 1e6
+set current_loadn = "$&current"
+let current = (v(hcm) - v(cms)) / 1e6
+set current_cm = "$&current"
 alter rhsp = 1e12
 alter rhsn = 1e12
 alter rhgp = 1e12
@@ -268,12 +277,19 @@ alter rhgn = 1e12
 alter rhlp = 1e12
 alter rhln = 1e12
 alter rhcm = 1e12
-alter vhsum dc = $hold_sum
-alter vhgatep dc = $hold_gatep
-alter vhgaten dc = $hold_gaten
-alter vhloadp dc = $hold_loadp
-alter vhloadn dc = $hold_loadn
-alter vhcm dc = $hold_cm
+alter vhsum dc = $target_sum
+alter vhgatep dc = $target_gatep
+alter vhgaten dc = $target_gaten
+alter vhloadp dc = $target_loadp
+alter vhloadn dc = $target_loadn
+alter vhcm dc = $target_cm
+alter ilsump dc = $current_sum
+alter ilsumn dc = $current_sum
+alter ilgatep dc = $current_gatep
+alter ilgaten dc = $current_gaten
+alter illoadp dc = $current_loadp
+alter illoadn dc = $current_loadn
+alter ilcm dc = $current_cm
 op
 let error_sum = abs((v(sump) + v(sumn)) / 2 - $target_sum)
 let error_gatep = abs(v(gfp) - $target_gatep)

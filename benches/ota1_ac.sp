@@ -100,6 +100,11 @@ vhgatep  hgatep      0      {supply + vcm}
 vhgaten  hgaten      0      {supply + vcm}
 rhcm     cmc         hcm    1e12
 vhcm     hcm         0      {supply - 0.4}
+ilsump   0           sump   dc 0
+ilsumn   0           sumn   dc 0
+ilgatep  0           gfp    dc 0
+ilgaten  0           gfn    dc 0
+ilcm     0           cmc    dc 0
 
 .control
 set num_threads=1
@@ -108,8 +113,10 @@ save v(xdut.xota.vcr) v(outp) v(outn) v(sump) v(sumn) v(gfp) v(gfn) v(cmc) v(vcm
 
 * Leakage of the open switches outweighs 1 Tohm. Each hold is therefore made
 * stiffer, the leakage current is read across it twice, the second time with
-* the node on the wanted voltage, and the source is then set to carry that
-* current through 1 Tohm, so the operating point lands on the wanted voltage.
+* the node on the wanted voltage, and a current source beside the hold then
+* carries that leakage, so the operating point lands on the wanted voltage.
+* A source of 90 to 215 V behind 1 Tohm, which the leakage at ss_hot once
+* needed, stopped the extracted cell's operating point there.
 * The summing nodes share one hold, so they stay equal.
 
 * start: the CMFB control node on the reference that its refresh copies,
@@ -200,23 +207,28 @@ let hold = 2 * $target_cm - v(cmc)
 set hold_cm = "$&hold"
 alter vhcm dc = $hold_cm
 op
-let hold = $target_sum + 1e6 * (v(hsum) - (v(sump) + v(sumn)) / 2)
-set hold_sum = "$&hold"
-let hold = $target_gatep + 1e6 * (v(hgatep) - v(gfp))
-set hold_gatep = "$&hold"
-let hold = $target_gaten + 1e6 * (v(hgaten) - v(gfn))
-set hold_gaten = "$&hold"
-let hold = $target_cm + 1e6 * (v(hcm) - v(cmc))
-set hold_cm = "$&hold"
+let current = (v(hsum) - (v(sump) + v(sumn)) / 2) / 1e6
+set current_sum = "$&current"
+let current = (v(hgatep) - v(gfp)) / 1e6
+set current_gatep = "$&current"
+let current = (v(hgaten) - v(gfn)) / 1e6
+set current_gaten = "$&current"
+let current = (v(hcm) - v(cmc)) / 1e6
+set current_cm = "$&current"
 alter rhsp = 1e12
 alter rhsn = 1e12
 alter rhgp = 1e12
 alter rhgn = 1e12
 alter rhcm = 1e12
-alter vhsum dc = $hold_sum
-alter vhgatep dc = $hold_gatep
-alter vhgaten dc = $hold_gaten
-alter vhcm dc = $hold_cm
+alter vhsum dc = $target_sum
+alter vhgatep dc = $target_gatep
+alter vhgaten dc = $target_gaten
+alter vhcm dc = $target_cm
+alter ilsump dc = $current_sum
+alter ilsumn dc = $current_sum
+alter ilgatep dc = $current_gatep
+alter ilgaten dc = $current_gaten
+alter ilcm dc = $current_cm
 op
 let error_sum = abs((v(sump) + v(sumn)) / 2 - $target_sum)
 let error_gatep = abs(v(gfp) - $target_gatep)

@@ -334,3 +334,25 @@ ends), so the bits do not weigh exactly 1, 2, 4, 8 and 16 pairs. A trimmed
 part can sit 0.073 % from J = 1 beside those carries, against the half step
 of 0.065 % in the gain budget. Nothing is changed yet, since mdac1_trim's
 trimmed error stays within 0.1 % at every corner, inside the 0.25 % row.
+
+
+1.21 Loop bench at ss_hot on the extraction
+-------------------------------------------
+
+With the drawn cell of Cf 187 units and three quarters, mdac1_loop at ss_hot
+failed its last operating point and so gave no phase margin, which also left
+the planted fault ota1_miller_digit without a run to compare against. The
+open switches at 85 C leak 0.09 nA from the summing nodes and 0.21 nA from the
+boosted gates, and the holds carried that leakage through 1 Tohm from sources
+of 91 to 215 V, which gmin and source stepping could not reach. Each hold's
+source now sits on its wanted voltage, and a current source beside it carries
+the leakage read across 1 Mohm, which is the same circuit in its Norton form.
+The operating point then lies 0.32 mV from the transient, and the loop reads
+72.2 degrees at 66 MHz. ota1_ac and mdac_loop use the same holds.
+
+On the extraction, ota1's DC gain reads 74.1, 76.7, 69.8 and 70.7 dB at tt,
+ss_cold, ss_hot and ff_hot, so ss_hot stays 0.2 dB under the 70 dB design
+target while it meets the specification's 66 dB, and the loop's margin at
+ff_hot reads 61.4 degrees against the 70 degrees of the design target and the
+specification's 60. The settling row, which both serve, is met at every
+corner on the extraction.
