@@ -113,10 +113,13 @@ save v(xdut.xota.vcr) v(outp) v(outn) v(sump) v(sumn) v(gfp) v(gfn) v(cmc) v(vcm
 
 * Leakage of the open switches outweighs 1 Tohm. Each hold is therefore made
 * stiffer, the leakage current is read across it twice, the second time with
-* the node on the wanted voltage, and a current source beside the hold then
-* carries that leakage, so the operating point lands on the wanted voltage.
-* A source of 90 to 215 V behind 1 Tohm, which the leakage at ss_hot once
-* needed, stopped the extracted cell's operating point there.
+* the node on the wanted voltage, and the hold's source is then set to carry
+* that current through 1 Tohm, so the operating point lands on the wanted
+* voltage. The source moves at most 0.5 V from the wanted voltage and a
+* current source beside the hold carries the rest, because sources of 90 to
+* 215 V, which the leakage at ss_hot needs, stopped the extracted cell's
+* operating point there, while sources on the wanted voltage alone stopped
+* mdac_loop's at ss_cold.
 * The summing nodes share one hold, so they stay equal.
 
 * start: the CMFB control node on the reference that its refresh copies,
@@ -208,22 +211,38 @@ set hold_cm = "$&hold"
 alter vhcm dc = $hold_cm
 op
 let current = (v(hsum) - (v(sump) + v(sumn)) / 2) / 1e6
+let offset = max(min(current * 1e12, 0.5), -0.5)
+let hold = $target_sum + offset
+set hold_sum = "$&hold"
+let current = current - offset / 1e12
 set current_sum = "$&current"
 let current = (v(hgatep) - v(gfp)) / 1e6
+let offset = max(min(current * 1e12, 0.5), -0.5)
+let hold = $target_gatep + offset
+set hold_gatep = "$&hold"
+let current = current - offset / 1e12
 set current_gatep = "$&current"
 let current = (v(hgaten) - v(gfn)) / 1e6
+let offset = max(min(current * 1e12, 0.5), -0.5)
+let hold = $target_gaten + offset
+set hold_gaten = "$&hold"
+let current = current - offset / 1e12
 set current_gaten = "$&current"
 let current = (v(hcm) - v(cmc)) / 1e6
+let offset = max(min(current * 1e12, 0.5), -0.5)
+let hold = $target_cm + offset
+set hold_cm = "$&hold"
+let current = current - offset / 1e12
 set current_cm = "$&current"
 alter rhsp = 1e12
 alter rhsn = 1e12
 alter rhgp = 1e12
 alter rhgn = 1e12
 alter rhcm = 1e12
-alter vhsum dc = $target_sum
-alter vhgatep dc = $target_gatep
-alter vhgaten dc = $target_gaten
-alter vhcm dc = $target_cm
+alter vhsum dc = $hold_sum
+alter vhgatep dc = $hold_gatep
+alter vhgaten dc = $hold_gaten
+alter vhcm dc = $hold_cm
 alter ilsump dc = $current_sum
 alter ilsumn dc = $current_sum
 alter ilgatep dc = $current_gatep

@@ -344,10 +344,14 @@ failed its last operating point and so gave no phase margin, which also left
 the planted fault ota1_miller_digit without a run to compare against. The
 open switches at 85 C leak 0.09 nA from the summing nodes and 0.21 nA from the
 boosted gates, and the holds carried that leakage through 1 Tohm from sources
-of 91 to 215 V, which gmin and source stepping could not reach. Each hold's
-source now sits on its wanted voltage, and a current source beside it carries
-the leakage read across 1 Mohm, which is the same circuit in its Norton form.
-The operating point then lies 0.32 mV from the transient, and the loop reads
+of 91 to 215 V, which gmin and source stepping could not reach. A current
+source beside each hold now carries the part of the leakage that would move
+its source more than 0.5 V from the wanted voltage, which is the same circuit
+in part in its Norton form. Sources on the wanted voltage with all the
+leakage in current sources also passed ss_hot, but stopped mdac_loop's
+operating point at ss_cold, so the split keeps every corner at which the
+plain holds converged on its old circuit. The operating point then lies
+0.32 mV from the transient at ss_hot, and the loop reads
 72.2 degrees at 66 MHz. ota1_ac and mdac_loop use the same holds.
 
 On the extraction, ota1's DC gain reads 74.1, 76.7, 69.8 and 70.7 dB at tt,
@@ -356,3 +360,15 @@ target while it meets the specification's 66 dB, and the loop's margin at
 ff_hot reads 61.4 degrees against the 70 degrees of the design target and the
 specification's 60. The settling row, which both serve, is met at every
 corner on the extraction.
+
+
+1.22 Planted compensation fault on the drawn cell
+-------------------------------------------------
+
+The planted fault ota1_miller_digit patched only the schematic of ota1, and
+once the drawn cell's extraction stood in for that schematic, mdac1_loop
+simulated the same circuit with and without the fault, so the fault caught
+nothing. The patch now shrinks the compensation capacitors in the layout
+script's device table as well, as a designer who carried the slip into the
+drawing would, and the fault rebuilds the cell before its run. The drawn cell
+then still matches its schematic.
