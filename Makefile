@@ -8,8 +8,9 @@ JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 include mk/logic.mk
+include mk/model.mk
 
-.PHONY: all setup arrays layout sim test unit couplings signoff crossings memory range-carries clean
+.PHONY: all setup arrays layout model sim test unit couplings signoff crossings memory range-carries clean
 
 all: rtl
 
@@ -20,6 +21,7 @@ setup:
 	@for tool in ngspice iverilog vvp $(SIGNOFF) patch; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$(PYTHON) -c "import pytest" 2> /dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import numpy" 2> /dev/null || $(PYTHON) -m pip install --quiet numpy
 
 # ------------------------------------------------------------------------------
 # Generated netlists
@@ -39,7 +41,7 @@ build/gds/mdac1_core.gds: layout/mdac1_core.py
 # ------------------------------------------------------------------------------
 # Converter at the typical corner
 # ------------------------------------------------------------------------------
-sim: setup rtl layout
+sim: setup rtl layout model
 	$(PYTHON) tools/sim.py
 
 # ------------------------------------------------------------------------------
@@ -56,7 +58,7 @@ couplings: layout
 	$(PYTHON) tools/bank_coupling.py build/extracted/mdac1_core.spice
 	$(PYTHON) tools/sum_coupling.py build/extracted/mdac1_core.spice
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done

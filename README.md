@@ -75,7 +75,7 @@ specification at its corners. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 kit
 under `PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD-flow-scripts in
-`FLOW_HOME`, and Python 3 with pytest, which the Makefile installs. The
+`FLOW_HOME`, and Python 3 with pytest and numpy, which the Makefile installs. The
 stage-1 layout is drawn by a Python that carries KLayout's `klayout` module,
 taken from `PYTHON_EXE` (or `KLAYOUT_PYTHON`).
 
@@ -91,6 +91,12 @@ The tests, then `signoff run` on every configuration in `signoff/`, are run by
 
 `.ci/run` installs what is missing, runs `make test`, prints the pending list
 and the minutes of every bench.
+
+The real-number model of the converter (`model/`) is built into
+`build/model/converter.vvp` by `make model`. `python/vetra/model.py` writes
+and reads its parameter file and runs it on a list of inputs, and
+`python/vetra/spectrum.py` makes the coherent sine and reads the SNDR of its
+codes. `tests/cases/model_ideal.params` is an ideal converter in that format.
 
 The stage-1 cell `mdac1_core` is drawn from the kit's PCells into
 `build/gds/mdac1_core.gds` by `make layout` (`layout/mdac1_core.py`), and
