@@ -5,9 +5,12 @@
 $SIGNOFF_NETLIST and run ngspice in $SIGNOFF_DIR. A failed run raises."""
 
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -135,6 +138,106 @@ def run_all(folder, decks, minutes=25):
     with ThreadPoolExecutor(len(decks)) as pool:
         futures = {name: pool.submit(run, folder, name, text, minutes) for name, text in decks.items()}
     return {name: future.result() for name, future in futures.items()}
+
+
+# ------------------------------------------------------------------------------
+# Interactive session
+# ------------------------------------------------------------------------------
+# In a session an unknown command, or a resume past the end of the run, only
+# prints a line and goes on.
+SESSION_FAILURE = re.compile(FAILURE.pattern + r"|no such command|simulation not started|No job")
+
+
+class Session:
+    """One ngspice in pipe mode, where each command waits for an echoed mark.
+
+    The deck is sourced first, which runs its .control lines. Every line
+    that ngspice prints goes to NAME.log, and an error line in the answer
+    to a command, an early exit or the time-out raises."""
+
+    def __init__(self, folder, name, text, minutes=25):
+        self.name = name
+        self.path = Path(folder) / f"{name}.sp"
+        self.path.write_text(text)
+        self.log = self.path.with_suffix(".log").open("w")
+        self.deadline = time.monotonic() + minutes * 60
+        self.minutes = minutes
+        self.marks = 0
+        self.ended = False
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.path.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        threading.Thread(target=self._listen, daemon=True).start()
+        try:
+            self.command(f"source {self.path.name}")
+        except BenchError:
+            self.close()
+            raise
+
+    def _listen(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, line):
+        """Send one command; returns what ngspice printed in answer."""
+        self.marks += 1
+        mark = f"@@ {self.name} mark {self.marks}"
+        try:
+            self.process.stdin.write(f"{line}\necho {mark}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise BenchError(f"{self.name}: ngspice had ended before {line!r}; see {self.log.name}") from None
+        answer = []
+        while True:
+            remaining = self.deadline - time.monotonic()
+            if remaining <= 0:
+                self.process.kill()
+                raise BenchError(f"{self.name}: ngspice ran past {self.minutes} minutes at {line!r}")
+            try:
+                got = self.lines.get(timeout=min(remaining, 10))
+            except queue.Empty:
+                continue
+            if got is None:
+                self.ended = True
+                raise BenchError(f"{self.name}: ngspice ended during {line!r}; see {self.log.name}")
+            self.log.write(got)
+            if got.strip() == mark:
+                break
+            answer.append(got)
+        self.log.flush()
+        text = "".join(answer)
+        match = SESSION_FAILURE.search(text)
+        if match:
+            raise BenchError(f"{self.name}: ngspice failed ({match[0]}) at {line!r}; see {self.log.name}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        while not self.ended:
+            try:
+                got = self.lines.get(timeout=5)
+            except queue.Empty:
+                break
+            if got is None:
+                break
+            self.log.write(got)
+        self.ended = True
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self.close()
 
 
 def measured(log, name):

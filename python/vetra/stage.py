@@ -21,6 +21,11 @@ def jump(residue_minus, residue_plus):
     return (residue_minus - residue_plus) / (2 * VREF)
 
 
+def trim_jump(residue_zero, residue_plus):
+    """J from the residues of one input with D forced to 0 and to +1, as the trim reads it."""
+    return (residue_zero - residue_plus) / VREF
+
+
 def gain_error_pct(value):
     return (value / 2 - 1) * 100
 
@@ -67,20 +72,3 @@ def shift_pct(reference, readings):
     if not readings or reference == 0:
         raise ValueError("no readings, or a zero reference")
     return max(abs(reading - reference) for reading in readings) / abs(reference) * 100
-
-
-def bit_weights(jumps):
-    """Per-bit jump weights from {code: J} at code 0 and the five one-bit codes."""
-    for code in (0, 1, 2, 4, 8, 16):
-        if code not in jumps:
-            raise ValueError(f"no jump at trim code {code}")
-    return jumps[0], [jumps[1 << bit] - jumps[0] for bit in range(5)]
-
-
-def predicted_jump(base, weights, code):
-    return base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
-
-
-def best_word(base, weights, target=1.0):
-    """The trim word whose predicted jump lies nearest the target."""
-    return min(range(TRIM_CODES), key=lambda code: (abs(predicted_jump(base, weights, code) - target), code))

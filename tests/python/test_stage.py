@@ -27,6 +27,12 @@ def test_jump_from_forced_decisions():
     assert stage.jump(residue(0.0, 1, jump=1.003), residue(0.0, -1, jump=1.003)) == pytest.approx(-1.003)
 
 
+def test_trim_jump_from_d_zero_and_plus():
+    assert stage.trim_jump(residue(0.125, 0, jump=1.003), residue(0.125, 1, jump=1.003)) == pytest.approx(1.003)
+    assert stage.trim_jump(residue(0.125, 0, 1.99, jump=0.996), residue(0.125, 1, 1.99, jump=0.996)) == pytest.approx(0.996)
+    assert stage.trim_jump(residue(0.125, 1, jump=1.003), residue(0.125, 0, jump=1.003)) == pytest.approx(-1.003)
+
+
 def test_gain_error_in_percent():
     assert stage.gain_error_pct(2.0) == 0
     assert stage.gain_error_pct(2.01) == pytest.approx(0.5)
@@ -108,23 +114,3 @@ def test_range_refuses_missing_codes():
     del gains[31]
     with pytest.raises(ValueError):
         stage.range_figures(gains)
-
-
-def test_best_word_from_bit_weights():
-    weights = [0.0013 * 2 ** bit for bit in range(5)]
-    jumps = {0: 0.98, **{1 << bit: 0.98 + weights[bit] for bit in range(5)}}
-    base, found = stage.bit_weights(jumps)
-    assert found == pytest.approx(weights)
-    word = stage.best_word(base, found)
-    assert word == 15
-    assert stage.best_word(base, found, 1.0 + 0.0013) == 16
-    assert stage.best_word(base, found, 1.0 - 0.0013) == 14
-
-
-def test_best_word_with_planted_errors_of_both_signs():
-    step = 0.0013
-    weights = [step * 2 ** bit for bit in range(5)]
-    for planted, expected in ((0.0104, 8), (-0.0104, 24), (0.05, 0), (-0.05, 31)):
-        base = 1.0 - 16 * step + planted
-        jumps = {0: base, **{1 << bit: base + weights[bit] for bit in range(5)}}
-        assert stage.best_word(*stage.bit_weights(jumps)) == expected

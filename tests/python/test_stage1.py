@@ -88,3 +88,130 @@ def test_run_raises_other_failures_once(monkeypatch):
 def test_run_refuses_a_deck_without_the_stage1_options():
     with pytest.raises(bench.BenchError):
         stage1.run("folder", "range", "deck\n.end")
+
+
+# ------------------------------------------------------------------------------
+# Jump at each trim word in one session
+# ------------------------------------------------------------------------------
+ENV = {"dir": None, "header": "header.spice", "netlist": "cells.spice"}
+
+
+class FakeSession:
+    """Records commands, and writes residues whose jump is 1 + jumps[word] on wrdata."""
+
+    def __init__(self, folder, name, text, jumps, fail_at=None, log=None):
+        self.folder, self.name, self.text = folder, name, text
+        self.jumps, self.fail_at = jumps, fail_at
+        self.commands = [] if log is None else log
+        self.word, self.changes = 16, []
+
+    def command(self, line):
+        self.commands.append(line)
+        if self.fail_at and line.startswith(self.fail_at[0]) and len(self.commands) >= self.fail_at[1]:
+            raise bench.BenchError(f"{self.name}: ngspice failed ({self.fail_at[2]}) at {line!r}")
+        if line.startswith("alter etrim"):
+            bit, gain = int(line[11]), int(line.split("=")[1])
+            self.word = self.word & ~(1 << bit) | gain << bit
+            if bit == 4:
+                self.changes.append(self.word)
+        if line.startswith("wrdata"):
+            self.write()
+        return ""
+
+    def write(self):
+        # o1p - o1n: 0.25 V with D = 0, 0.25 V - J Vref with D = +1, per pair of conversions
+        words = [16] + self.changes
+        rows = []
+        for n in range(2 * (len(words) + 1)):
+            word = words[max(n // 2 - 1, 0)]
+            level = 0.25 - (1 + self.jumps[word]) * 0.5 * (n % 2)
+            for at in (stage1.read_time(n) - 5e-9, stage1.read_time(n) + 1e-9):
+                rows.append(f"{at:.9e} {0.6 + level / 2:.9f} {at:.9e} {0.6 - level / 2:.9f}\n")
+        (self.folder / f"{self.name}.txt").write_text("".join(rows))
+
+    def close(self):
+        pass
+
+
+def fake_sessions(monkeypatch, jumps, failures=()):
+    made = []
+
+    def make(folder, name, text):
+        fail_at = failures[len(made)] if len(made) < len(failures) else None
+        made.append(FakeSession(folder, name, text, jumps, fail_at))
+        return made[-1]
+
+    monkeypatch.setattr(bench, "Session", make)
+    return made
+
+
+def test_trim_pins_follow_the_supply_with_the_word_as_gains():
+    lines = stage1.trim_pins(21)
+    assert "etrim0_source trim0_board 0 vdd_source 0 1" in lines
+    assert "etrim1_source trim1_board 0 vdd_source 0 0" in lines
+    assert "etrim4_source trim4_board 0 vdd_source 0 1" in lines
+    assert stage1.alter_trim(6) == [f"alter etrim{bit}_source gain = {gain}" for bit, gain in enumerate((0, 1, 1, 0, 0))]
+    for word in (-1, 32, 3.0):
+        with pytest.raises(ValueError):
+            stage1.trim_pins(word)
+
+
+def test_the_session_reads_each_word_after_its_own_change(tmp_path, monkeypatch):
+    jumps = {word: (word - 12.3) * 0.0026 for word in range(32)}
+    made = fake_sessions(monkeypatch, jumps)
+    found = stage1.jump_search({**ENV, "dir": str(tmp_path)}, "search", 0.125, before=["alterparam vdd = 1.2", "reset"])
+    assert found.word == 12
+    assert list(found.readings) == [16, 8, 12, 14, 13]
+    for word, value in found.readings.items():
+        assert value == pytest.approx(jumps[word], abs=1e-6)
+    session = made[0]
+    assert "alterparam vdd = 1.2\nreset\nsave v(o1p) v(o1n)" in session.text
+    assert "vtrim" not in session.text and stage1.OPTIONS in session.text
+    stops = [float(line.split("=")[1]) for line in session.commands if line.startswith("stop when time")]
+    assert stops[0] == pytest.approx(stage1.read_time(3) + 1e-9)
+    assert stops[1] == pytest.approx(stage1.change_time(4))
+    assert stops[2] == pytest.approx(stage1.read_time(5) + 1e-9)
+    assert session.commands[1].startswith("tran 0.2n") and session.commands[1].endswith(" uic")
+    assert session.commands.count("resume") == len(stops) - 1
+
+
+def test_the_session_reads_a_jump_below_one_as_negative(tmp_path, monkeypatch):
+    jumps = {word: (word - 40) * 0.0026 for word in range(32)}
+    fake_sessions(monkeypatch, jumps)
+    found = stage1.jump_search({**ENV, "dir": str(tmp_path)}, "search", 0.125)
+    assert found.word == 31
+    assert list(found.readings) == [16, 24, 28, 30, 31]
+    assert all(value == pytest.approx(jumps[word], abs=1e-6) for word, value in found.readings.items())
+
+
+def test_the_search_runs_again_at_trtol_7_after_a_timestep_too_small(tmp_path, monkeypatch):
+    jumps = {word: (word - 20.2) * 0.0026 for word in range(32)}
+    made = fake_sessions(monkeypatch, jumps, failures=[("resume", 8, "Timestep too small")])
+    found = stage1.jump_search({**ENV, "dir": str(tmp_path)}, "search", 0.125)
+    assert found.word == 20
+    assert len(made) == 2
+    assert stage1.FALLBACK in made[1].text and stage1.OPTIONS not in made[1].text
+
+
+def test_other_session_failures_raise_once(tmp_path, monkeypatch):
+    made = fake_sessions(monkeypatch, {word: 0.0 for word in range(32)}, failures=[("resume", 1, "Error")])
+    with pytest.raises(bench.BenchError):
+        stage1.jump_search({**ENV, "dir": str(tmp_path)}, "search", 0.125)
+    assert len(made) == 1
+
+
+def test_a_second_timestep_too_small_raises(tmp_path, monkeypatch):
+    failure = ("tran", 1, "Timestep too small")
+    made = fake_sessions(monkeypatch, {word: 0.0 for word in range(32)}, failures=[failure, failure])
+    with pytest.raises(bench.BenchError):
+        stage1.jump_search({**ENV, "dir": str(tmp_path)}, "search", 0.125)
+    assert len(made) == 2
+
+
+def test_the_session_holds_no_more_than_its_words(tmp_path, monkeypatch):
+    fake_sessions(monkeypatch, {word: 0.001 for word in range(32)})
+    with stage1.JumpReader({**ENV, "dir": str(tmp_path)}, "search", 0.125, words=2) as reader:
+        reader.read(16)
+        reader.read(8)
+        with pytest.raises(bench.BenchError):
+            reader.read(4)
