@@ -6,20 +6,25 @@
 of the whole converter does not converge (latches and capacitor-only nodes),
 so each deck starts from a 20 ns supply ramp and converts three warm-up codes
 before the judged ones. Codes are read in the middle of each DOUT hold.
-DVALID is not waited for; adc_run judges the converter from power-up."""
+DVALID is not waited for; adc_run judges the converter from power-up. The
+same 32 inputs then go through the real-number model, whose parameters come
+from block runs of the same netlists at this corner."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from vetra import bench, codes, converter  # noqa: E402
+from vetra import bench, blocks, codes, converter, model  # noqa: E402
 
 SEGMENTS    = 2
 PER_SEGMENT = 16
 WARM_UP     = 3             # conversions before the first judged one
 RAMP        = 20e-9
-LOGIC_POWER = 0.05          # mW, the correction logic's budget until the flow estimates it
+# The correction logic runs in Icarus and draws no ngspice current. Its power
+# is the flow's estimate at the typical Liberty corner and 10 MHz, printed as
+# logic_power_mw by logic_flow in the clean-clone sign-off run of this release.
+LOGIC_POWER = 0.039644      # mW
 
 
 def ramp_codes():
@@ -58,7 +63,22 @@ def main():
     analog = supply * sum(currents) / len(currents) * 1e3
     print(f"analog_power_mw = {analog:.4f}")
     print(f"power_mw = {analog + LOGIC_POWER:.4f}")
-    print(f"power_mw adds {LOGIC_POWER} mW for the correction logic, its budget until the flow estimates it.")
+    print(f"power_mw adds {LOGIC_POWER} mW for the correction logic, the flow's estimate at the typical corner.")
+
+    # Model on the same inputs
+    (folder / "blocks").mkdir(exist_ok=True)
+    corner, _, _, seconds = blocks.block_parameters(dict(env, dir=str(folder / "blocks")))
+    params = folder / "model.params"
+    model.write_params(corner, params)
+    for name, cpu in seconds.items():
+        print(f"block run {name}: {cpu / 60:.2f} core-minutes")
+    levels = [level for level, _, _ in results]
+    found = model.run(params, levels, folder / "model", trim=16)
+    print("input_mv  transistors  model")
+    for level, (_, code, _), conversion in zip(levels, results, found):
+        print(f"{level * 1e3:8.2f}  {code:11d}  {conversion.dout:5d}")
+    errors = [abs(conversion.dout - code) for conversion, (_, code, _) in zip(found, results)]
+    print(f"model_error_lsb = {max(errors)}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 # ==============================================================================
 # logic_sim.sh    Icarus testbenches of the correction logic
 # ==============================================================================
-# Prints the sum of both testbenches' failures. A testbench that cannot be
+# Prints the sum of the testbenches' failures. A testbench that cannot be
 # built, cannot run or prints no count makes the script exit non-zero without
 # printing a figure.
 set -u
@@ -15,9 +15,29 @@ else
     work=$(mktemp -d /tmp/logic_sim.XXXXXX) || exit 2
 fi
 
+# ------------------------------------------------------------------------------
+# Model decisions of a ramp and a sine
+# ------------------------------------------------------------------------------
+if ! python3 "$root/benches/logic_model.py" "$work/model" > "$work/model.log" 2>&1; then
+    cat "$work/model.log" >&2
+    echo "logic_model: the model did not run" >&2
+    exit 1
+fi
+
+# ------------------------------------------------------------------------------
+# Testbenches
+# ------------------------------------------------------------------------------
+# Each run is a testbench and its plusargs; the model-driven one runs once a
+# record.
+runs=("correction_tb" "correction_reset_tb"
+      "correction_model_tb +decisions=$work/model/ramp/model_codes.txt"
+      "correction_model_tb +decisions=$work/model/sine/model_codes.txt")
+
 total=0
-for bench in correction_tb correction_reset_tb; do
-    log="$work/$bench.log"
+for run in "${runs[@]}"; do
+    read -r bench arguments <<< "$run"
+    name=$bench${arguments:+_$(basename "$(dirname "${arguments#*=}")")}
+    log="$work/$name.log"
 
     if ! iverilog -g2012 -Wall -o "$work/$bench.vvp" \
             "$root/rtl/correction.sv" \
@@ -28,19 +48,20 @@ for bench in correction_tb correction_reset_tb; do
         exit 1
     fi
 
-    if ! timeout 300 vvp -n "$work/$bench.vvp" >> "$log" 2>&1; then
+    # shellcheck disable=SC2086
+    if ! timeout 300 vvp -n "$work/$bench.vvp" $arguments >> "$log" 2>&1; then
         tail -n 20 "$log" >&2
-        echo "$bench: run failed" >&2
+        echo "$name: run failed" >&2
         exit 1
     fi
 
     count=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -n 1)
     if [ -z "$count" ]; then
         tail -n 20 "$log" >&2
-        echo "$bench: no failures line" >&2
+        echo "$name: no failures line" >&2
         exit 1
     fi
-    echo "$bench: failures $count (log $log)" >&2
+    echo "$name: failures $count (log $log)" >&2
     total=$((total + count))
 done
 

@@ -253,8 +253,8 @@ def measured(log, name):
 
 def entry(name, main):
     """Run a bench's main; a failed simulation or an unreadable figure exits non-zero."""
-    from . import spicedata
+    from . import model, spicedata
     try:
         main()
-    except (BenchError, spicedata.DataError, ValueError) as error:
+    except (BenchError, spicedata.DataError, model.ModelError, ValueError) as error:
         sys.exit(f"{name}: {error}")

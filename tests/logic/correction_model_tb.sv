@@ -43,25 +43,29 @@ module correction_model_tb;
     // Decisions and codes of the model
     // ------------------------------------------------------------------------
     // One line a conversion: index, input, six digits, flash count, the
-    // model's own code and the model's DOUT. Only the digits, the flash and
-    // the own code are used here.
+    // model's own code and the model's DOUT, as the model writes them. Lines
+    // that start with # are comments, and the last one gives the count.
     initial begin : read
-        string path;
-        int    file, found, index, own, model_dout, flash;
+        string path, line;
+        int    file, found, index, own, model_dout, flash, count;
         int    digit [1:6];
         real   vin;
 
+        count = -1;
         if (!$value$plusargs("decisions=%s", path))
             $fatal(1, "no +decisions=FILE");
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "cannot open %s", path);
-        while (!$feof(file)) begin
-            found = $fscanf(file, "%d %f %d %d %d %d %d %d %d %d %d\n", index, vin,
+        while ($fgets(line, file)) begin
+            if (line.substr(0, 0) == "#") begin
+                if ($sscanf(line, "# conversions %d", found) == 1)
+                    count = found;
+                continue;
+            end
+            found = $sscanf(line, "%d %f %d %d %d %d %d %d %d %d %d", index, vin,
                             digit[1], digit[2], digit[3], digit[4], digit[5], digit[6],
                             flash, own, model_dout);
-            if (found == -1)
-                break;
             if (found != 11 || index != total || total >= DEPTH)
                 $fatal(1, "%s: line %0d is not a conversion", path, total + 1);
             for (int k = 1; k <= 6; k++)
@@ -74,6 +78,8 @@ module correction_model_tb;
             total++;
         end
         $fclose(file);
+        if (count != total)
+            $fatal(1, "%s holds %0d conversions of %0d", path, total, count);
         if (total <= WARMUP + LATENCY)
             $fatal(1, "%s holds %0d conversions, too few", path, total);
     end
