@@ -17,11 +17,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from vetra import bench, blocks, model, spectrum, trim  # noqa: E402
 
-COUNT = 4096                # conversions of the sine record
+COUNT        = 4096         # conversions of the sine record
+NOMINAL_SEED = 1
 
 
 def seed():
-    text = os.environ.get("SIGNOFF_SEED", "")
+    """The run's mismatch seed, which also seeds the model's noise.
+
+    A run without mismatch has an empty SIGNOFF_SEED and takes noise seed 1."""
+    text = os.environ.get("SIGNOFF_SEED")
+    if text is None:
+        raise bench.BenchError("not run by signoff: no SIGNOFF_SEED")
+    if text == "":
+        return NOMINAL_SEED
     try:
         return int(text)
     except ValueError:

@@ -64,7 +64,9 @@ it.
      - risks s1_gain_trimmed
      - The search is for the word with the smallest reading, and the gain
        budget carries what nulling J leaves.
-     - mdac1_trim at every corner; trim tests plant errors of both signs
+     - mdac1_trim runs the trim search on its analog readings at every
+       corner; the trim tests plant errors of both signs; model_sndr trims
+       on the model's codes
    * - R7
      - CPU time of the rows.
      - risks CI time
@@ -76,12 +78,14 @@ it.
      - A late decision lets the DAC act on the previous one.
      - minor
      - Phases of at least 0.45 T - 2 ns, DAC switches close on p2 AND ready.
-     - clockgen_phases at 45 and 55 % duty
+     - clockgen_phases at 45 and 55 % duty; model_sndr at 20 MS/s with the
+       clock generator's own phases
    * - R9
      - The power row misses the logic.
      - minor
-     - adc_ramp adds the logic's power and says so.
-     - adc_ramp.power_mw
+     - adc_ramp adds the flow's estimate of the logic's power at the typical
+       corner and says so.
+     - adc_ramp.power_mw; logic_flow prints the estimate
    * - B1
      - The plan's unit of 1.14 um square has 1.2996 um2, under the least MIM
        area of 1.3 um2.
@@ -101,10 +105,11 @@ it.
      - The 64 trim levels may sit exactly 1 LSB apart, so six trim words read
        alike.
      - risks s1_gain_trimmed in production
-     - The levels are to be spaced 63/64 LSB, and a test must find the known
-       best word within one step. Not built yet, the trim procedure on codes
-       comes with the model.
-     - listed in the pending list (trim procedure)
+     - The trim procedure reads 64 levels spaced 63/64 LSB about VREF/4, and
+       its tests find the known best word within one step for planted gain
+       errors of both signs from Cs and from A0.
+     - tests/python/test_trim.py; model_sndr runs the procedure on the
+       model's codes at every corner and seed
    * - C2
      - The stage-1 MDAC drawn as two leaves leaves its critical wires and their
        coupling unextracted.
@@ -174,7 +179,8 @@ measured, and the table gives the fix and the test or run that covers each.
      - ota1's DC gain is 67.2 dB at ff_hot against 66 dB.
      - risks ota1_dc_gain
      - Weak-inversion NMOS cascode and a wide PMOS cascode, 70 dB or more at
-       every corner and crossing.
+       every corner and crossing on the schematic. On the extraction ss_hot
+       reads 69.8 dB, 0.2 dB under that target and 3.8 dB over the row.
      - ota1_ac on the extraction; make crossings
    * - V5
      - adc_run runs 17 to 19 minutes a corner and CI takes about 210

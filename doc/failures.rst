@@ -372,3 +372,22 @@ nothing. The patch now shrinks the compensation capacitors in the layout
 script's device table as well, as a designer who carried the slip into the
 drawing would, and the fault rebuilds the cell before its run. The drawn cell
 then still matches its schematic.
+
+
+1.23 Forced-code reading away from the null
+-------------------------------------------
+
+The trim procedure reads J - 1 as the mean difference of the codes of 64
+levels with the stage-1 decision forced to 0 and to +1, divided by 64. The
+levels sit 63/64 LSB apart, so each one lands 1/64 LSB further along a code
+step than the one before only while the stage-1 gain is 2. With the model
+and no noise, a Cs error of +2 % read 0.95 code in place of 1.28, and -2 %
+read -1.34. Over 8000 planted cases of the procedure's tests, the chosen
+word was never more than one word from the best, but its J could lie up to
+0.42 of a step (0.11 % of J) further from 1 than the best word's. Near the
+null the gain is within about 1/(2 beta A0) of 2 and the reading is exact to
+1/4096, and the sign held over J - 1 of +-2 %, so the search still ends on
+the null. The fault lies in reading far from the null, which the search
+needs only for its sign. Nothing is changed, and mdac1_trim, which reads J
+from residues, checks the gain of the word it finds and of the words read
+nearest J - 1 of +-0.07 %.
