@@ -10,7 +10,6 @@ Nyquist at the corner's own supply and temperature, at 10 and 20 MS/s."""
 
 import os
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
@@ -60,7 +59,7 @@ def main():
     # --------------------------------------------------------------------------
     # Trim on the model's codes at the trim condition
     # --------------------------------------------------------------------------
-    started = time.process_time()
+    started = os.times()
     levels = trim.levels()
 
     def read_codes(word, test):
@@ -87,7 +86,9 @@ def main():
                           seed=noise_seed)
         figures[name] = spectrum.sndr_db([conversion.dout for conversion in found], cycles)
     print(f"sine: {COUNT} conversions, {cycles} cycles, -1 dBFS, seed {noise_seed}")
-    print(f"model runs: {(time.process_time() - started) / 60:.3f} core-minutes of this process")
+    ended = os.times()
+    model_cpu = sum(getattr(ended, name) - getattr(started, name) for name in ("user", "system", "children_user", "children_system"))
+    print(f"trim and sine runs of the model: {model_cpu / 60:.3f} core-minutes")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
 

@@ -114,6 +114,61 @@ difference of the two residues is J Vref with J = (1 + e)k, and the trim word
 is the one that brings J nearest to 1. The word is chosen at 27 C and 1.2 V
 and then held over temperature and supply.
 
+3.4 Test mode and trim procedure
+--------------------------------
+
+TEST[1:0] forces the stage-1 decision in the stage-1 decoder, so the DAC and
+the digit sent to the logic carry the same decision, while the later stages
+convert as usual. The tester applies 64 static input levels spaced 63/64 LSB
+apart, centred on VREF/4 and all between 0 and VREF/2. At each level it reads
+DOUT with TEST = 10, which forces D1 = 0, and with TEST = 11, which forces
+D1 = +1. The mean of the first code less the second over the 64 levels,
+divided by 64, is the reading of J - 1, and a positive reading means that J
+lies above 1. Because the levels step by 63/64 LSB, each lands 1/64 LSB
+further along a code step than the one before, so the reading resolves a
+sixty-fourth of a code near J = 1.
+
+J rises with the trim word. The search starts at the power-on word 16 and
+moves 8, 4, 2 and then 1 word in the direction that each reading's sign
+gives. The two neighbours of the last word are then read, and the word whose
+reading lies nearest zero is chosen. If that word's reading points toward a
+neighbour not yet read, that neighbour is read as well, so a trim reads five
+to seven words of 128 conversions each. The word is chosen at 27 C and
+1.2 V and then held over temperature and supply. The procedure is
+python/vetra/trim.py, and mdac1_trim runs the same search on the residues of
+the stage-1 transistor netlist.
+
+Away from J = 1 the reading is not linear in J, because the levels cover a
+code step evenly only while the stage-1 gain is 2. The sign stays right over
+J - 1 of +-2 %, which is all that the search needs before its last steps
+(vetra-mdac design failures, section 1.23).
+
+3.5 Real-number model
+---------------------
+
+The real-number model (model/) is written in SystemVerilog and runs in
+Icarus Verilog. It takes all of its values from one parameter file, which
+block simulations of the same netlists write at the same corner and seed,
+and it refuses a file with a missing, unknown, repeated or non-numeric key.
+Each of the six stages computes its residue target from the feedback factor,
+the loop gain and the capacitor error, as (2 + e) k Vin - (1 + e) k D Vref.
+The amplifier starts each amplify phase at zero, slews while it is far from
+the target and then settles with the loop's measured time constant for the
+amplify time that the clock generator leaves at the chosen rate. Each stage
+adds normally distributed noise to its sampled input, with an rms value
+estimated from kT/C and from ngspice's .noise analysis of the amplifier, and
+a seed chosen for the run. The sub-ADC and flash comparators carry their
+simulated offsets, and stage 1 takes its trim word and its forced decision as
+the macro does. The decisions pass through rtl/correction.sv on the same
+clock edges as in the transistor runs, so DOUT and DVALID come from the real
+logic, and the model also sums the digits itself as a check on the logic.
+
+The block runs (python/vetra/blocks.py) read each amplifier's DC gain in
+place, the loop's integrator crossing and its slew, the capacitors of every
+stage from short AC runs at the seed's mismatch, the offsets of all fifteen
+comparators from one deck, and the amplify time from the clock generator at
+10 and 20 MHz. Converter transients are too slow to serve as parameter runs.
+
 4. Results
 ==========
 
