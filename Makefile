@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 include mk/logic.mk
 include mk/model.mk
 
-.PHONY: all setup arrays layout model sim test unit couplings signoff crossings memory range-carries clean
+.PHONY: all setup arrays layout model sim test unit couplings signoff crossings memory range-carries plots clean
 
 all: rtl
 
@@ -87,6 +87,14 @@ range-carries: rtl layout
 	RANGE_CODES="$(CARRY_CODES)" $(SIGNOFF) sim signoff/adc.toml mdac1_range --corner tt \
 	    --samples $(RANGE_SEEDS) -j $(JOBS) --out build/range_carries
 	$(PYTHON) tools/range_table.py build/range_carries/spec/mdac1_range $(RANGE_SEEDS)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the last sign-off run
+# ------------------------------------------------------------------------------
+plots:
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/datasheet_plots.py build/signoff/adc/spec
+	$(PYTHON) tools/results_rst.py build/signoff/adc/spec/table.md > build/results.rst
 
 clean:
 	rm -rf build
