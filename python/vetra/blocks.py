@@ -131,14 +131,16 @@ def thresholds(levels, decisions):
 # ------------------------------------------------------------------------------
 # Running decks
 # ------------------------------------------------------------------------------
-def run_timed(folder, name, text, minutes=10):
+def run_timed(folder, name, text, minutes=15):
     """Run one deck; returns (log, CPU seconds of its ngspice). A failure raises."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     output = path.with_suffix(".log")
+    errors = path.with_suffix(".err")
     started = time.monotonic()
-    with open(output, "w") as sink:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=sink, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr would otherwise break a printed line in two
+    with open(output, "w") as sink, open(errors, "w") as notes:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=sink, stderr=notes)
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
@@ -149,7 +151,7 @@ def run_timed(folder, name, text, minutes=10):
                 raise bench.BenchError(f"{name}: ngspice ran past {minutes} minutes")
             time.sleep(0.05)
     process.returncode = os.waitstatus_to_exitcode(status)
-    log = output.read_text()
+    log = output.read_text(errors="replace") + errors.read_text(errors="replace")
     match = bench.FAILURE.search(log)
     if process.returncode or match:
         raise bench.BenchError(f"{name}: ngspice failed ({match[0] if match else f'exit {process.returncode}'}); see {output}")
