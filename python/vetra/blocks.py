@@ -36,6 +36,10 @@ BETA_HZ    = 1e4                # feedback factor, loop gain over amplifier gain
 CROSS_HZ   = 1e7                # ten times the loop gain here is the integrator's crossing
 INDUCTANCE = 1e9                # holds, H
 WORKERS    = 2                  # ngspice processes at once
+# The slew is read from 1 ns after p2 rises at 99 ns. Before that the
+# switches' feedthrough moves the stage 2-6 outputs at up to 1 V/ns for
+# 0.3 ns, which a window from 99 ns read as a slew six to ten times too fast.
+SLEW_FROM  = 100e-9
 BETA_POINT  = round(math.log10(BETA_HZ / GAIN_HZ))     # in a sweep of one point a decade
 CROSS_POINT = round(math.log10(CROSS_HZ / BETA_HZ))
 
@@ -113,19 +117,32 @@ def two_groups(current, first, second, frequency):
     return ca, cb
 
 
-def thresholds(levels, decisions):
-    """Midpoint of the last level decided low and the first decided high.
+def approximation(steps, decisions):
+    """(offset, the level of each decision) of a successive approximation.
 
-    levels rise, and the decisions (True above the threshold) must flip
-    exactly once, from low to high."""
-    if len(levels) != len(decisions) or len(levels) < 2:
-        raise bench.BenchError("levels and decisions differ in number")
-    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
-        raise bench.BenchError("levels do not rise")
-    flips = [n for n in range(1, len(decisions)) if decisions[n] != decisions[n - 1]]
-    if len(flips) != 1 or decisions[0] or not decisions[-1]:
-        raise bench.BenchError(f"decisions {''.join('1' if d else '0' for d in decisions)} do not flip once from 0 to 1")
-    return (levels[flips[0] - 1] + levels[flips[0]]) / 2
+    Each decision (True above the threshold) moves the input by the next step
+    towards the threshold, from 0. A run whose decisions all agree ran out of
+    range."""
+    if len(steps) != len(decisions) or not steps:
+        raise bench.BenchError("steps and decisions differ in number")
+    if all(decisions) or not any(decisions):
+        raise bench.BenchError(f"decisions {''.join('1' if d else '0' for d in decisions)} never turn: out of range")
+    levels = [0.0]
+    for step, above in zip(steps, decisions):
+        levels.append(levels[-1] - step if above else levels[-1] + step)
+    return levels[-1], levels[:-1]
+
+
+def slowest_decision(levels, offset, times, last_step):
+    """The slowest decision taken at least OVERDRIVE from the threshold.
+
+    The threshold is known to within the last step, so a decision counts
+    where its level lies at least OVERDRIVE plus that step from the offset.
+    Nearer ones regenerate without bound and are the redundancy's duty."""
+    counted = [time for level, time in zip(levels, times) if abs(level - offset) >= OVERDRIVE + last_step]
+    if not counted or len(levels) != len(times):
+        raise bench.BenchError("no decision far enough from the threshold to time")
+    return max(counted)
 
 
 # ------------------------------------------------------------------------------
@@ -237,7 +254,9 @@ def loop_parts():
             "vhsum hsum 0 dc 0",
             "ehsump hsump hsum outp outn 0.5",
             "ehsumn hsumn hsum outn outp 0.5",
-            ".option rshunt=1e12 itl1=500 itl6=200"]
+            # Newton from the initial guess never converged on these loops and
+            # every operating point ended in gmin stepping, so go there at once
+            ".option rshunt=1e12 itl1=500 itl6=200 noopiter"]
 
 
 def set_pins(values, supply):
@@ -377,14 +396,17 @@ def stage1_body():
             *loop_parts()]
 
 
-def stage1_condition(name, supply, temp, vcm, first):
-    """One condition: transient, gain and loop, capacitances, noise."""
+def stage1_condition(name, supply, temp, vcm, first, full):
+    """One condition: transient, gain and loop, then for a full one the
+    capacitances and the noise."""
     lines = [] if first else [f"alterparam vdd = {supply}", "reset", f"option temp = {temp}"]
     prefix = f"s1_{name}"
     # amplify from reset to D = -1 with the input at vcm, a residue near +0.5 V
     lines += [*trim_pins(16, supply), *test_pins("minus", supply),
-              *settle_and_hold(prefix, supply, vcm, STAGE1_CONTROL, 145e-9, 99e-9, 112e-9),
+              *settle_and_hold(prefix, supply, vcm, STAGE1_CONTROL, 145e-9, SLEW_FROM, 112e-9),
               *gain_and_loop(prefix)]
+    if not full:
+        return lines
     # capacitances with the summing nodes and outputs on AC ground, D = 0
     lines += ["alter cacp = 1", "alter cacn = 1", "alter cgroundp = 1", "alter cgroundn = 1",
               *test_pins("zero", supply), *ac_drive("vrefp_source", 1), *ac_drive("vrefn_source", 1, 90)]
@@ -404,12 +426,18 @@ def stage1_condition(name, supply, temp, vcm, first):
     return lines
 
 
+def trim_is_corner(env):
+    return (float(env["trim_vdd"]), float(env["trim_temp"])) == (float(env["vdd"]), float(env["temp"]))
+
+
 def stage1_deck(env):
-    conditions = [("corner", float(env["vdd"]), float(env["temp"])),
-                  ("trim", float(env["trim_vdd"]), float(env["trim_temp"]))]
+    """Stage 1 at the corner and, where it differs, at the trim condition."""
+    conditions = [("corner", float(env["vdd"]), float(env["temp"]))]
+    if not trim_is_corner(env):
+        conditions += [("trim", float(env["trim_vdd"]), float(env["trim_temp"]))]
     control = ["save " + " ".join(STAGE1_SAVED)]
     for n, (name, supply, temp) in enumerate(conditions):
-        control += stage1_condition(name, supply, temp, float(env["vcm"]), n == 0)
+        control += stage1_condition(name, supply, temp, float(env["vcm"]), n == 0, n == 0)
     return bench.deck("stage 1 block runs", env, stage1_body(), control, wrappers=["mdac1"])
 
 
@@ -445,7 +473,7 @@ def backend_loop_deck(env):
     control = ["save " + " ".join(BACKEND_SAVED),
                # D = -1 with the input at vcm, a residue near +0.5 V
                *set_pins({"hi": 0, "lo": 1}, supply),
-               *settle_and_hold("back", supply, vcm, "xdut.vcr", 145e-9, 99e-9, 112e-9),
+               *settle_and_hold("back", supply, vcm, "xdut.vcr", 145e-9, SLEW_FROM, 112e-9),
                *set_pins({"hi": 0, "lo": 0}, supply),
                *gain_and_loop("back"),
                *noise_run("back", BACKEND_SAVED)]
@@ -491,121 +519,205 @@ COMPARATORS = ([(f"sub{k}_offset_high", k % 2, "t5", "t3", VREF / 4) for k in ST
                + [(f"sub{k}_offset_low", k % 2, "t3", "t5", -VREF / 4) for k in STAGES]
                + [("flash_offset_high", 1, "t6", "t2", VREF / 2), ("flash_offset_middle", 1, "t4", "t4", 0.0),
                   ("flash_offset_low", 1, "t2", "t6", -VREF / 2)])
-LEVELS   = 9                        # a round's levels, -4 to +4 steps about its centre
-# The second round spans one and a half steps of the first on each side,
-# since a decision exactly on a threshold may go either way in two runs.
-STEPS    = [16e-3, 3e-3]            # the rounds' steps, V
-START    = 2e-9                     # first CLK rising edge, after a 1 ns supply ramp
-PERIOD20 = 50e-9
+# A successive approximation about each nominal threshold: every decision
+# moves that comparator's input by the next step, towards the threshold, so
+# six decisions span +-63 mV and end within 1 mV of it.
+STEPS    = [32e-3, 16e-3, 8e-3, 4e-3, 2e-3, 1e-3]
+OVERDRIVE = 1e-3                    # least overdrive of a timed decision, as the decision bench's
+START    = 2e-9                     # first conversion, after a 1 ns supply ramp
+# A decision takes about 1 ns, so the comparators run four times faster than
+# the converter. Their phases come from bench sources that copy the clock
+# generator's edges at the corner: each edge's delay from its CLK edge, its
+# 10-90 % time, and the complements' skew, which moved the thresholds by
+# about 10 mV at tt against sources with equal 100 ps edges.
+COMPARE_PERIOD = 25e-9
+PERIOD20       = 50e-9
+CLOCK_STOP     = 82e-9
+PHASES         = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "l1", "l2"]
+# CLK edges of the 20 MHz generator whose phase edges the clock deck reads
+CLOCK_RISE     = START + PERIOD20
+CLOCK_FALL     = START + 1.5 * PERIOD20
 
 
 def conversion_start(n):
-    return START + n * bench.PERIOD
+    return START + n * COMPARE_PERIOD
 
 
 def read_time(n, odd):
     """The latched decision of conversion n, late in its latch phase."""
-    return conversion_start(n) + (0.9 if odd else 1.4) * bench.PERIOD
+    return conversion_start(n) + (0.9 if odd else 1.4) * COMPARE_PERIOD
 
 
-def stair():
-    """Levels -4 to +4 V, one a conversion after a warm-up at the lowest.
+def phase_edges(clock_log):
+    """{phase: (first edge, its ramp, second edge, its ramp)} in a comparator
+    period from its start, where CLK would rise. A true phase's first edge
+    rises and a complement's falls; ramps run from 0 to 100 %."""
+    edges = {}
+    for name in PHASES:
+        found = []
+        for edge in ("rise", "fall"):
+            at = bench.measured(clock_log, f"{name}_{edge}")
+            ramp = bench.measured(clock_log, f"{name}_{edge}_time") / 0.8
+            if not CLOCK_RISE <= at < CLOCK_RISE + PERIOD20 or not 0 < ramp < 2e-9:
+                raise bench.BenchError(f"{name} {edge}s at {at} s in {ramp} s, outside the clock generator's period")
+            after_fall = at >= CLOCK_FALL
+            found.append(((at - CLOCK_FALL + COMPARE_PERIOD / 2) if after_fall else (at - CLOCK_RISE), ramp))
+        first, second = found[::-1] if name.endswith("b") else found
+        if second[0] < first[0]:
+            second = (second[0] + COMPARE_PERIOD, second[1])
+        edges[name] = (*first, *second)
+    return edges
 
-    Each level holds from a quarter period into its conversion, so odd
-    comparators sample it at the middle and even ones at the end."""
-    levels = [-(LEVELS // 2)] + [n - LEVELS // 2 for n in range(LEVELS)]
-    points = [f"0 {levels[0]}"]
-    for n in range(1, len(levels)):
-        at = conversion_start(n) + bench.PERIOD / 4
-        points += [f"{at:.6g} {levels[n - 1]}", f"{at + 100e-12:.6g} {levels[n]}"]
-    return "pwl(" + " ".join(points) + ")"
+
+def comparator_phases(edges):
+    """Both parities' phases from sources through 50 ohm with the clock
+    generator's edges. Before the first source edge every phase sits in its
+    first level, which the warm-up conversion absorbs.
+
+    With the clock deck's loads on the phases as well, these sources gave the
+    thresholds of the clock generator itself within 1 mV at tt; without the
+    loads they were 3 to 8 mV further from nominal."""
+    lines = ["* Phases from bench sources"]
+    for name in PHASES:
+        first, first_ramp, second, second_ramp = edges[name]
+        levels = "{vdd} 0" if name.endswith("b") else "0 {vdd}"
+        width = second - first - (first_ramp + second_ramp) / 2
+        lines += [f"v{name} {name}_board 0 pulse({levels} {START + first - first_ramp / 2:.6g} {first_ramp:.6g} "
+                  f"{second_ramp:.6g} {width:.6g} {COMPARE_PERIOD:.6g})",
+                  f"r{name} {name}_board {name} 50"]
+    return lines
 
 
-def comparators_deck(env):
+def approximation_sources():
+    """Windows and step sizes that move the inputs after each decision.
+
+    An odd comparator's decision holds from about 0.52 to 1.08 periods into
+    its conversion and an even one's from 1.02 to 1.58, so each moves its
+    input in a window of its own, well before its next sample at 1.5 or 2
+    periods. The size holds for both windows of one conversion."""
+    period = COMPARE_PERIOD
+    lines = ["* Step windows and sizes of the successive approximation"]
+    for name, opens in (("odd", 0.6), ("even", 1.15)):
+        lines += [f"vwindow_{name} window_{name} 0 pulse(0 1 {START + opens * period:.6g} 100p 100p "
+                  f"{WINDOW * period - 100e-12:.6g} {period:.6g})"]
+    # conversion 0 warms up and moves nothing
+    points = ["0 0"]
+    for n, step in enumerate(STEPS, 1):
+        at = conversion_start(n) + period / 2
+        before = 0 if n == 1 else STEPS[n - 2] / (WINDOW * period)
+        points += [f"{at:.6g} {before:.6g}", f"{at + 100e-12:.6g} {step / (WINDOW * period):.6g}"]
+    return lines + [f"vsize size 0 pwl({' '.join(points)})"]
+
+
+def comparators_deck(env, edges):
+    """All fifteen comparators with their sampled thresholds on one ladder,
+    a warm-up conversion and one decision for each step."""
     vcm = float(env["vcm"])
+    supply = float(env["vdd"])
     body = [*bench.supplies(bench.VCMI, ramp=1e-9),
-            f"vclock_source clk_board 0 pulse(0 {{vdd}} {START:.6g} 100p 100p {bench.PERIOD / 2 - 100e-12:.6g} {bench.PERIOD:.6g})",
-            "rclock clk_board clk 50",
-            f"vclock20_source clk20_board 0 pulse(0 {{vdd}} {START:.6g} 100p 100p {PERIOD20 / 2 - 100e-12:.6g} {PERIOD20:.6g})",
-            "rclock20 clk20_board clk20 50",
-            "xclock vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 clockgen",
-            "xclock20 vdd 0 clk20 q1 q1b q1e q1eb q2 q2b q2e q2eb m1 m2 clockgen",
-            "* The converter's gates and wiring on the phases, as the clock bench loads them"]
-    for names in (("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "l1", "l2"),
-                  ("q1", "q1b", "q1e", "q1eb", "q2", "q2b", "q2e", "q2eb", "m1", "m2")):
-        for name, load in zip(names, ["1.5p"] * 2 + ["0.6p"] * 2 + ["1.5p"] * 2 + ["0.6p"] * 2 + ["0.3p"] * 2):
-            body += [f"cload_{name} {name} 0 {load}"]
-    body += ["xladder 0 vrefp vrefn t2 t3 t4 t5 t6 ladder",
-             "* Shared staircase, scaled per round",
-             f"vstair stair_raw 0 {stair()}",
-             "estair stair 0 stair_raw 0 1"]
+            *comparator_phases(edges),
+            "* The converter's gates and wiring on the phases, as the clock deck loads them"]
+    for name, load in zip(PHASES, ["1.5p"] * 2 + ["0.6p"] * 2 + ["1.5p"] * 2 + ["0.6p"] * 2 + ["0.3p"] * 2):
+        body += [f"cload_{name} {name} 0 {load}"]
+    body += ["xladder 0 vrefp vrefn t2 t3 t4 t5 t6 ladder", *approximation_sources()]
     for n, (name, odd, thp, thn, nominal) in enumerate(COMPARATORS):
         phases_used = "p1e p1eb p2 p2b l1" if odd else "p2e p2eb p1 p1b l2"
+        window = "window_odd" if odd else "window_even"
         body += [f"* {name}",
-                 f"vcentrep{n} centrep{n} 0 dc {vcm + nominal / 2:.6g}",
-                 f"vcentren{n} centren{n} 0 dc {vcm - nominal / 2:.6g}",
-                 f"einp{n} inp_board{n} centrep{n} stair 0 0.5",
-                 f"einn{n} inn_board{n} centren{n} stair 0 -0.5",
-                 f"rinp{n} inp_board{n} inp{n} 100", f"rinn{n} inn_board{n} inn{n} 100",
+                 f"bmove{n} 0 moved{n} i = v({window}) * v(size) * (v(out{n}) > {supply / 2:g} ? -1 : 1)",
+                 f"cmoved{n} moved{n} 0 1",
+                 f"einp{n} inp_board{n} 0 moved{n} 0 0.5", f"vcentrep{n} inp_source{n} inp_board{n} dc {vcm + nominal / 2:.6g}",
+                 f"einn{n} inn_board{n} 0 moved{n} 0 -0.5", f"vcentren{n} inn_source{n} inn_board{n} dc {vcm - nominal / 2:.6g}",
+                 f"rinp{n} inp_source{n} inp{n} 100", f"rinn{n} inn_source{n} inn{n} 100",
                  f"cinp{n} inp{n} 0 0.2p", f"cinn{n} inn{n} 0 0.2p",
                  f"xcomparator{n} vdd 0 inp{n} inn{n} {thp} {thn} vcm {phases_used} out{n} outb{n} ready{n} sampled_comparator",
                  f"cout{n} out{n} 0 10f", f"coutb{n} outb{n} 0 10f", f"cready{n} ready{n} 0 10f"]
-    stop = read_time(LEVELS, False) + 5e-9
-    # reltol 1e-3 as in the sub-ADC threshold bench
-    body += [".option reltol=1e-3"]
-    control = ["save v(p2) v(q2) v(l1) v(l2) " + " ".join(f"v(out{n}) v(ready{n})" for n in range(len(COMPARATORS)))]
-    supply = float(env["vdd"])
-    for round_, step in enumerate(STEPS):
-        control += [f"alter @estair[gain] = {step:g}", f"tran 0.5n {stop:.6g} 0 1n uic"]
-        for n, (name, odd, _, _, nominal) in enumerate(COMPARATORS):
-            control += ["let high = 0"]
-            for level in range(LEVELS):
-                at = read_time(level + 1, odd)
-                control += [f"meas tran decision find v(out{n}) at={at:.6g}",
-                            f'echo "round{round_}_c{n}_level{level} = $&decision"',
-                            f"let high = high + (decision gt {supply / 2})"]
-            if round_ + 1 < len(STEPS):
-                # the next round centres on the flip found here; set variables outlive the plot
-                centre = f"{nominal:g}" if round_ == 0 else f"$centre{n}"
-                control += [f"let centre = {centre} + ({LEVELS / 2} - high) * {step:g}",
-                            'set centre{n} = "$&centre"'.replace("{n}", str(n)),
-                            f'echo "round{round_}_c{n}_centre = $&centre"',
-                            f"let value = {vcm} + centre / 2", 'set value = "$&value"', f"alter vcentrep{n} dc = $value",
-                            f"let value = {vcm} - centre / 2", 'set value = "$&value"', f"alter vcentren{n} dc = $value"]
-    control += clock_figures(supply)
-    return bench.deck("comparators and clocks", env, body, control, wrappers=["subadc"])
+    body += [f".option reltol={COMPARE_RELTOL:g}"]
+    stop = conversion_start(len(STEPS)) + 1.5 * COMPARE_PERIOD
+    control = ["save v(l1) v(l2) " + " ".join(f"v(out{n}) v(ready{n}) v(moved{n})" for n in range(len(COMPARATORS))),
+               f"tran 0.5n {stop:.6g} 0 {COMPARE_STEP:g} uic"]
+    for n, (name, odd, _, _, _) in enumerate(COMPARATORS):
+        for level in range(len(STEPS)):
+            control += [f"meas tran decision find v(out{n}) at={read_time(level + 1, odd):.6g}",
+                        f'echo "c{n}_decision{level} = $&decision"']
+        control += [*echo(f"c{n}_moved", f"v(moved{n})[length(time) - 1]")]
+    control += decision_times(supply)
+    return bench.deck("comparators", env, body, control, wrappers=["subadc"])
 
 
-def clock_figures(supply):
-    """p2's width at 10 and 20 MHz, and every decision time of the last round.
+WINDOW = 0.3                        # of a period
 
-    A decision time runs from the latch clock's rise to the comparator's
-    ready; the sub-ADC's gates and the DAC drive add a few tens of ps."""
+
+COMPARE_RELTOL = 1e-3
+COMPARE_STEP   = 5e-9               # largest time step, s; 1 ns gave the same figures
+
+
+def decision_times(supply):
+    """Every decision's time from the latch clock's rise to the comparator's
+    ready. The sub-ADC's gates and the DAC drive add a few tens of ps."""
     half = supply / 2
-    lines = [f"meas tran p2_rise when v(p2)={half} rise=2", f"meas tran p2_fall when v(p2)={half} fall=2",
-             f"meas tran q2_rise when v(q2)={half} rise=3", f"meas tran q2_fall when v(q2)={half} fall=3",
-             *echo("p2_width", "p2_fall - p2_rise"), *echo("p2_width_20m", "q2_fall - q2_rise"),
-             "let slowest = 0"]
+    lines = []
     for n, (name, odd, _, _, _) in enumerate(COMPARATORS):
         latch = "l1" if odd else "l2"
-        for level in range(LEVELS):
-            after = read_time(level + 1, odd) - 0.45 * bench.PERIOD
+        for level in range(len(STEPS)):
+            after = read_time(level + 1, odd) - 0.45 * COMPARE_PERIOD
             lines += [f"meas tran latch when v({latch})={half} rise=1 td={after:.6g}",
                       f"meas tran ready when v(ready{n})={half} rise=1 td={after:.6g}",
-                      "let slowest = max(slowest, ready - latch)"]
-    return lines + echo("decision_time", "slowest")
+                      *echo(f"c{n}_time{level}", "ready - latch")]
+    return lines
+
+
+def clock_deck(env):
+    """The clock generator alone at 20 MHz, loaded as in the converter, with
+    every phase's edges read in its second period. The RC timing nodes have
+    long settled by then, so p2's width at 10 MHz follows from the same
+    edges (at tt within 3 ps of a 10 MHz run)."""
+    names = " ".join(PHASES)
+    body = [*bench.supplies(bench.VCMI, ramp=1e-9),
+            f"vclock_source clk_board 0 pulse(0 {{vdd}} {START:.6g} 100p 100p {PERIOD20 / 2 - 100e-12:.6g} {PERIOD20:.6g})",
+            "rclock clk_board clk 50",
+            f"xclock vdd 0 clk {names} clockgen",
+            "* The converter's gates and wiring on the phases, as the clock bench loads them"]
+    for name, load in zip(PHASES, ["1.5p"] * 2 + ["0.6p"] * 2 + ["1.5p"] * 2 + ["0.6p"] * 2 + ["0.3p"] * 2):
+        body += [f"cload_{name} {name} 0 {load}"]
+    supply = float(env["vdd"])
+    half, low, high = supply / 2, 0.1 * supply, 0.9 * supply
+    after = CLOCK_RISE - 1e-9
+    # a 50 ps cap on the step gives the clock bench's intervals within 2 ps
+    control = [f"save {names}", f"tran 0.5n {CLOCK_STOP:g} 0 50p uic"]
+    for name in PHASES:
+        control += [f"meas tran at_rise when v({name})={half} rise=1 td={after:.6g}",
+                    f"meas tran at_fall when v({name})={half} fall=1 td={after:.6g}",
+                    f"meas tran ramp_rise trig v({name}) val={low} rise=1 td={after:.6g} "
+                    f"targ v({name}) val={high} rise=1 td={after:.6g}",
+                    f"meas tran ramp_fall trig v({name}) val={high} fall=1 td={after:.6g} "
+                    f"targ v({name}) val={low} fall=1 td={after:.6g}"]
+        for edge in ("rise", "fall"):
+            control += echo(f"{name}_{edge}", f"at_{edge}")
+            control += echo(f"{name}_{edge}_time", f"ramp_{edge}")
+    return bench.deck("clock generator", env, body, control, wrappers=[])
+
+
+def p2_width(edges, period):
+    """p2's width at a 50 % duty CLK of this period, from the comparator
+    period's edges: it rises a delay after CLK falls and falls a delay after
+    CLK rises."""
+    rise, _, fall, _ = edges["p2"]
+    return period / 2 + (fall - COMPARE_PERIOD) - (rise - COMPARE_PERIOD / 2)
 
 
 # ------------------------------------------------------------------------------
 # Figures from the logs
 # ------------------------------------------------------------------------------
-def loop_figures(log, prefix):
+def loop_figures(log, prefix, with_noise=True):
     """A0, feedback factor, integrator time constant, slew and output noise."""
     beta = complex_figure(log, f"{prefix}_loop_beta") / complex_figure(log, f"{prefix}_gain_beta")
     crossing = CROSS_HZ * bench.measured(log, f"{prefix}_loop_cross")
-    return {"a0": bench.measured(log, f"{prefix}_a0"), "beta": abs(beta), "tau": 1 / (2 * math.pi * crossing),
-            "crossing": crossing, "slew": bench.measured(log, f"{prefix}_slew"),
-            "onoise": bench.measured(log, f"{prefix}_onoise")}
+    found = {"a0": bench.measured(log, f"{prefix}_a0"), "beta": abs(beta), "tau": 1 / (2 * math.pi * crossing),
+             "crossing": crossing, "slew": bench.measured(log, f"{prefix}_slew")}
+    if with_noise:
+        found["onoise"] = bench.measured(log, f"{prefix}_onoise")
+    return found
 
 
 def noise(cs, cf, a0, beta, onoise, temp):
@@ -615,9 +727,20 @@ def noise(cs, cf, a0, beta, onoise, temp):
     return math.sqrt(2 * BOLTZMANN * (temp + 273.15) / (cs + cf) + (onoise / gain) ** 2)
 
 
-def stage1_values(log, condition, temp):
+def stage1_values(log, condition, temp, corner=None):
+    """Stage 1's keys at one condition. Given the corner's values, only the
+    loop is read here: the capacitors are the same at the trim condition, and
+    slew and noise do not move the static readings of the trim search, so
+    those keys are the corner's."""
     prefix = f"s1_{condition}"
-    loop = loop_figures(log, prefix)
+    loop = loop_figures(log, prefix, with_noise=corner is None)
+    if corner is not None:
+        cs, cf = corner["s1_cs"], corner["s1_cf"]
+        bits = [corner[f"s1_bit{bit}"] for bit in range(5)]
+        values = {key: corner[key] for key in STAGE1_KEYS}
+        values.update({"s1_cp": cf / loop["beta"] - cf - cs - bits[4], "s1_a0": loop["a0"], "s1_tau": loop["tau"]})
+        return values, {"crossing_mhz": loop["crossing"] / 1e6, "beta": loop["beta"], "a0_db": 20 * math.log10(loop["a0"]),
+                        "slew_here": loop["slew"], "span_pct": 50 * sum(bits) / cf / (1 + 1 / (loop["beta"] * loop["a0"]))}
     sides = []
     for side in "pn":
         with_a = {}
@@ -668,38 +791,47 @@ def backend_values(loop_log, caps_log, temp):
                     "amplifier_cp": amplifier}
 
 
-def comparator_values(log):
+def comparator_values(log, clock_log, supply):
     values = {}
-    for n, (name, odd, _, _, nominal) in enumerate(COMPARATORS):
-        centre = nominal
-        for round_, step in enumerate(STEPS):
-            levels = [centre + (level - LEVELS // 2) * step for level in range(LEVELS)]
-            decisions = [bench.measured(log, f"round{round_}_c{n}_level{level}") for level in range(LEVELS)]
-            try:
-                found = thresholds(levels, [decision > 0.5 * max(decisions) for decision in decisions])
-            except bench.BenchError as error:
-                raise bench.BenchError(f"{name}, round {round_}: {error}") from None
-            if round_ + 1 < len(STEPS):
-                printed = bench.measured(log, f"round{round_}_c{n}_centre")
-                if abs(printed - found) > 1e-6:
-                    raise bench.BenchError(f"{name}: the deck centred round {round_ + 1} on {printed}, not {found}")
-            centre = found
-        values[name] = centre - nominal
-    decision = bench.measured(log, "decision_time")
-    values["amplify"] = bench.measured(log, "p2_width") - decision
-    values["amplify_20m"] = bench.measured(log, "p2_width_20m") - decision
-    return values, {"decision_ns": decision * 1e9}
+    decision = 0.0
+    for n, (name, _, _, _, _) in enumerate(COMPARATORS):
+        decisions = [bench.measured(log, f"c{n}_decision{level}") > supply / 2 for level in range(len(STEPS))]
+        try:
+            offset, levels = approximation(STEPS, decisions)
+        except bench.BenchError as error:
+            raise bench.BenchError(f"{name}: {error}") from None
+        moved = bench.measured(log, f"c{n}_moved")
+        if abs(moved - offset) > 0.05e-3:
+            raise bench.BenchError(f"{name}: the input moved {moved} V, not {offset} V")
+        values[name] = offset
+        times = [bench.measured(log, f"c{n}_time{level}") for level in range(len(STEPS))]
+        decision = max(decision, slowest_decision(levels, offset, times, STEPS[-1]))
+    edges = phase_edges(clock_log)
+    values["amplify"] = p2_width(edges, bench.PERIOD) - decision
+    values["amplify_20m"] = p2_width(edges, PERIOD20) - decision
+    notes = {"decision_ns": decision * 1e9,
+             "early_ns": (edges["p1"][2] - edges["p1e"][2]) * 1e9, "nonoverlap_ns": (edges["p2"][0] - edges["p1"][2]) * 1e9,
+             "latch_ns": (edges["l1"][0] - edges["p1e"][2]) * 1e9, "p1e_skew_ns": (edges["p1eb"][2] - edges["p1e"][2]) * 1e9}
+    return values, notes
 
 
 # ------------------------------------------------------------------------------
 # Whole set
 # ------------------------------------------------------------------------------
 def block_parameters(env, workers=WORKERS):
-    """(corner values, trim-condition values, notes, {deck: CPU seconds})."""
+    """(corner values, trim-condition values, notes, {deck: CPU seconds}).
+
+    The comparators take their phases from the clock deck, so that runs
+    first, beside stage 1."""
     folder = Path(env["dir"])
-    decks = {"stage1": stage1_deck(env), "comparators": comparators_deck(env),
-             "backend_loop": backend_loop_deck(env), "backend_caps": backend_caps_deck(env)}
-    done = run_decks(folder, decks, workers)
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {"stage1": pool.submit(run_timed, folder, "stage1", stage1_deck(env)),
+                   "clocks": pool.submit(run_timed, folder, "clocks", clock_deck(env))}
+        edges = phase_edges(futures["clocks"].result()[0])
+        futures["comparators"] = pool.submit(run_timed, folder, "comparators", comparators_deck(env, edges))
+        futures["backend_loop"] = pool.submit(run_timed, folder, "backend_loop", backend_loop_deck(env))
+        futures["backend_caps"] = pool.submit(run_timed, folder, "backend_caps", backend_caps_deck(env))
+    done = {name: future.result() for name, future in futures.items()}
     for name, (_, cpu) in done.items():
         print(f"{name}: {cpu:.1f} s of CPU")
     logs = {name: log for name, (log, _) in done.items()}
@@ -707,9 +839,12 @@ def block_parameters(env, workers=WORKERS):
     temp = float(env["temp"])
     common = {"vref": float(env["vrefp"]) - float(env["vrefn"]), "period": bench.PERIOD}
     back, back_notes = backend_values(logs["backend_loop"], logs["backend_caps"], temp)
-    comparators, comparator_notes = comparator_values(logs["comparators"])
+    comparators, comparator_notes = comparator_values(logs["comparators"], logs["clocks"], float(env["vdd"]))
     corner1, corner1_notes = stage1_values(logs["stage1"], "corner", temp)
-    trim1, trim1_notes = stage1_values(logs["stage1"], "trim", float(env["trim_temp"]))
+    if trim_is_corner(env):
+        trim1, trim1_notes = corner1, {"same_as_corner": True}
+    else:
+        trim1, trim1_notes = stage1_values(logs["stage1"], "trim", float(env["trim_temp"]), corner1)
     corner = {**common, **comparators, **back, **corner1}
     trim = {**corner, **trim1}
     notes = {"stage1_corner": corner1_notes, "stage1_trim": trim1_notes, "backend": back_notes, "comparators": comparator_notes}
