@@ -285,28 +285,36 @@ def ac_drive(source, magnitude, phase=0):
     return [f"alter @{source}[acmag] = {magnitude}", f"alter @{source}[acphase] = {phase}"]
 
 
+def cmfb_secant(supply, vcm, control_node):
+    """Put the outputs on vcm by the CMFB control. The control starts on the
+    reference that its refresh copies and takes two secant steps, as the loop
+    benches do."""
+    return [f"alter vhcms dc = {supply - 0.4:.6g}",
+            "op",
+            f"let value = v({control_node})", 'set control = "$&value"', "alter vhcms dc = $control",
+            "op",
+            f"let offset = (v(outp) + v(outn)) / 2 - {vcm}", 'set offset = "$&offset"',
+            "let step = $control + 0.01", 'set step = "$&step"', "alter vhcms dc = $step",
+            "op",
+            f"let guess = (v(outp) + v(outn)) / 2 - {vcm}",
+            "let guess = $step - guess * ($step - $control) / (guess - $offset)",
+            "let guess = max(min(guess, $step + 0.1), $step - 0.1)",
+            'set guess = "$&guess"', "alter vhcms dc = $guess"]
+
+
+HELD_GATES = (("gfp", "lp"), ("gfn", "ln"), ("g2p", "lp"), ("g2n", "ln"))
+
+
 def settle_and_hold(prefix, supply, vcm, control_node, stop, slew_from, slew_to):
     """Put the outputs on vcm by the CMFB control, run the clocked transient,
     read the slew, and hold the summing nodes and boosted gates where it ended.
-
-    The control starts on the reference that its refresh copies and takes
-    two secant steps, as the loop benches do.
+    The holds are kept in variables, which outlive a reset.
 
     A boosted gate is held at its boost above vcm, since the operating point
     puts the outputs near vcm while the transient ends on a residue."""
     lines = [f"alter vhsum dc = {bench.VCMI}",
-             *[f"alter vh{node} dc = {supply + vcm:.6g}" for node in ("gfp", "gfn", "g2p", "g2n")],
-             f"alter vhcms dc = {supply - 0.4:.6g}",
-             "op",
-             f"let value = v({control_node})", 'set control = "$&value"', "alter vhcms dc = $control",
-             "op",
-             f"let offset = (v(outp) + v(outn)) / 2 - {vcm}", 'set offset = "$&offset"',
-             "let step = $control + 0.01", 'set step = "$&step"', "alter vhcms dc = $step",
-             "op",
-             f"let guess = (v(outp) + v(outn)) / 2 - {vcm}",
-             "let guess = $step - guess * ($step - $control) / (guess - $offset)",
-             "let guess = max(min(guess, $step + 0.1), $step - 0.1)",
-             'set guess = "$&guess"', "alter vhcms dc = $guess",
+             *[f"alter vh{node} dc = {supply + vcm:.6g}" for node, _ in HELD_GATES],
+             *cmfb_secant(supply, vcm, control_node),
              # the transient only sets the holds and the slew
              "option reltol=5e-4",
              f"tran 0.5n {stop:.6g}",
@@ -318,10 +326,23 @@ def settle_and_hold(prefix, supply, vcm, control_node, stop, slew_from, slew_to)
              *echo(f"{prefix}_residue", "residue[last]"),
              *echo(f"{prefix}_sum_cm", "(v(sump)[last] + v(sumn)[last]) / 2"),
              *echo(f"{prefix}_out_cm", "(v(outp)[last] + v(outn)[last]) / 2"),
-             "let value = (v(sump)[last] + v(sumn)[last]) / 2", 'set hold = "$&value"', "alter vhsum dc = $hold"]
-    for node, side in (("gfp", "lp"), ("gfn", "ln"), ("g2p", "lp"), ("g2n", "ln")):
-        lines += [f"let value = v({node})[last] - v({side})[last] + {vcm}", 'set hold = "$&value"', f"alter vh{node} dc = $hold"]
+             "let value = (v(sump)[last] + v(sumn)[last]) / 2", 'set hold_sum = "$&value"', "alter vhsum dc = $hold_sum"]
+    for node, side in HELD_GATES:
+        lines += [f"let value = v({node})[last] - v({side})[last] + {vcm}", f'set hold_{node} = "$&value"',
+                  f"alter vh{node} dc = $hold_{node}"]
     return lines
+
+
+def settle_on_held(supply, vcm, control_node, held_supply):
+    """The holds of an earlier transient at another supply, the boosted gates
+    moved by the change of supply, then the CMFB control. The bootstrap
+    capacitors charge to the supply, so a gate's boost follows it; a few
+    per cent of that change stays unfollowed and barely moves the switches'
+    resistance."""
+    lines = ["alter vhsum dc = $hold_sum"]
+    for node, _ in HELD_GATES:
+        lines += [f"let value = $hold_{node} + {supply - held_supply:.6g}", 'set hold = "$&value"', f"alter vh{node} dc = $hold"]
+    return lines + cmfb_secant(supply, vcm, control_node)
 
 
 def gain_and_loop(prefix):
@@ -396,17 +417,18 @@ def stage1_body():
             *loop_parts()]
 
 
-def stage1_condition(name, supply, temp, vcm, first, full):
-    """One condition: transient, gain and loop, then for a full one the
-    capacitances and the noise."""
-    lines = [] if first else [f"alterparam vdd = {supply}", "reset", f"option temp = {temp}"]
+def stage1_condition(name, supply, temp, vcm, held_supply=None):
+    """One condition. The first runs the transient, the gain and loop, the
+    capacitances and the noise. Given the first one's supply, a later one
+    takes its holds and reads only the gain and loop."""
+    lines = [] if held_supply is None else [f"alterparam vdd = {supply}", "reset", f"option temp = {temp}"]
     prefix = f"s1_{name}"
     # amplify from reset to D = -1 with the input at vcm, a residue near +0.5 V
-    lines += [*trim_pins(16, supply), *test_pins("minus", supply),
-              *settle_and_hold(prefix, supply, vcm, STAGE1_CONTROL, 145e-9, SLEW_FROM, 112e-9),
+    lines += [*trim_pins(16, supply), *test_pins("minus", supply)]
+    if held_supply is not None:
+        return lines + [*settle_on_held(supply, vcm, STAGE1_CONTROL, held_supply), *gain_and_loop(prefix)]
+    lines += [*settle_and_hold(prefix, supply, vcm, STAGE1_CONTROL, 145e-9, SLEW_FROM, 112e-9),
               *gain_and_loop(prefix)]
-    if not full:
-        return lines
     # capacitances with the summing nodes and outputs on AC ground, D = 0
     lines += ["alter cacp = 1", "alter cacn = 1", "alter cgroundp = 1", "alter cgroundn = 1",
               *test_pins("zero", supply), *ac_drive("vrefp_source", 1), *ac_drive("vrefn_source", 1, 90)]
@@ -437,7 +459,7 @@ def stage1_deck(env):
         conditions += [("trim", float(env["trim_vdd"]), float(env["trim_temp"]))]
     control = ["save " + " ".join(STAGE1_SAVED)]
     for n, (name, supply, temp) in enumerate(conditions):
-        control += stage1_condition(name, supply, temp, float(env["vcm"]), n == 0, n == 0)
+        control += stage1_condition(name, supply, temp, float(env["vcm"]), None if n == 0 else float(env["vdd"]))
     return bench.deck("stage 1 block runs", env, stage1_body(), control, wrappers=["mdac1"])
 
 
@@ -521,10 +543,11 @@ COMPARATORS = ([(f"sub{k}_offset_high", k % 2, "t5", "t3", VREF / 4) for k in ST
                   ("flash_offset_low", 1, "t2", "t6", -VREF / 2)])
 # A successive approximation about each nominal threshold: every decision
 # moves that comparator's input by the next step, towards the threshold, so
-# six decisions span +-63 mV and end within 1 mV of it.
-STEPS    = [32e-3, 16e-3, 8e-3, 4e-3, 2e-3, 1e-3]
+# six decisions span +-126 mV and end within 2 mV of it. The first mismatch
+# sample at tt had an offset of -59 mV, too near a span of +-63 mV.
+STEPS    = [64e-3, 32e-3, 16e-3, 8e-3, 4e-3, 2e-3]
 OVERDRIVE = 1e-3                    # least overdrive of a timed decision, as the decision bench's
-START    = 2e-9                     # first conversion, after a 1 ns supply ramp
+START    = 2e-9                     # first conversion; the clock deck's supply ramps in 1 ns
 # A decision takes about 1 ns, so the comparators run four times faster than
 # the converter. Their phases come from bench sources that copy the clock
 # generator's edges at the corner: each edge's delay from its CLK edge, its
@@ -611,10 +634,13 @@ def approximation_sources():
 
 def comparators_deck(env, edges):
     """All fifteen comparators with their sampled thresholds on one ladder,
-    a warm-up conversion and one decision for each step."""
+    a warm-up conversion and one decision for each step. The warm-up resolves
+    any latch that the operating point left metastable."""
     vcm = float(env["vcm"])
     supply = float(env["vdd"])
-    body = [*bench.supplies(bench.VCMI, ramp=1e-9),
+    # The transient starts from an operating point, because from a supply ramp
+    # the ladder's taps took 100 ns to settle within 1 mV.
+    body = [*bench.supplies(bench.VCMI),
             *comparator_phases(edges),
             "* The converter's gates and wiring on the phases, as the clock deck loads them"]
     for name, load in zip(PHASES, ["1.5p"] * 2 + ["0.6p"] * 2 + ["1.5p"] * 2 + ["0.6p"] * 2 + ["0.3p"] * 2):
@@ -635,7 +661,7 @@ def comparators_deck(env, edges):
     body += [f".option reltol={COMPARE_RELTOL:g}"]
     stop = conversion_start(len(STEPS)) + 1.5 * COMPARE_PERIOD
     control = ["save v(l1) v(l2) " + " ".join(f"v(out{n}) v(ready{n}) v(moved{n})" for n in range(len(COMPARATORS))),
-               f"tran 0.5n {stop:.6g} 0 {COMPARE_STEP:g} uic"]
+               f"tran 0.5n {stop:.6g} 0 {COMPARE_STEP:g}"]
     for n, (name, odd, _, _, _) in enumerate(COMPARATORS):
         for level in range(len(STEPS)):
             control += [f"meas tran decision find v(out{n}) at={read_time(level + 1, odd):.6g}",
@@ -709,13 +735,15 @@ def p2_width(edges, period):
 # ------------------------------------------------------------------------------
 # Figures from the logs
 # ------------------------------------------------------------------------------
-def loop_figures(log, prefix, with_noise=True):
-    """A0, feedback factor, integrator time constant, slew and output noise."""
+def loop_figures(log, prefix, full=True):
+    """A0, feedback factor and integrator time constant, and of a full run
+    the slew and the output noise too."""
     beta = complex_figure(log, f"{prefix}_loop_beta") / complex_figure(log, f"{prefix}_gain_beta")
     crossing = CROSS_HZ * bench.measured(log, f"{prefix}_loop_cross")
     found = {"a0": bench.measured(log, f"{prefix}_a0"), "beta": abs(beta), "tau": 1 / (2 * math.pi * crossing),
-             "crossing": crossing, "slew": bench.measured(log, f"{prefix}_slew")}
-    if with_noise:
+             "crossing": crossing}
+    if full:
+        found["slew"] = bench.measured(log, f"{prefix}_slew")
         found["onoise"] = bench.measured(log, f"{prefix}_onoise")
     return found
 
@@ -733,14 +761,14 @@ def stage1_values(log, condition, temp, corner=None):
     slew and noise do not move the static readings of the trim search, so
     those keys are the corner's."""
     prefix = f"s1_{condition}"
-    loop = loop_figures(log, prefix, with_noise=corner is None)
+    loop = loop_figures(log, prefix, full=corner is None)
     if corner is not None:
         cs, cf = corner["s1_cs"], corner["s1_cf"]
         bits = [corner[f"s1_bit{bit}"] for bit in range(5)]
         values = {key: corner[key] for key in STAGE1_KEYS}
         values.update({"s1_cp": cf / loop["beta"] - cf - cs - bits[4], "s1_a0": loop["a0"], "s1_tau": loop["tau"]})
         return values, {"crossing_mhz": loop["crossing"] / 1e6, "beta": loop["beta"], "a0_db": 20 * math.log10(loop["a0"]),
-                        "slew_here": loop["slew"], "span_pct": 50 * sum(bits) / cf / (1 + 1 / (loop["beta"] * loop["a0"]))}
+                        "span_pct": 50 * sum(bits) / cf / (1 + 1 / (loop["beta"] * loop["a0"]))}
     sides = []
     for side in "pn":
         with_a = {}
