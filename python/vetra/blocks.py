@@ -545,14 +545,18 @@ COMPARATORS = ([(f"sub{k}_offset_high", k % 2, "t5", "t3", VREF / 4) for k in ST
 # moves that comparator's input by the next step, towards the threshold, so
 # six decisions span +-126 mV and end within 2 mV of it. The first mismatch
 # sample at tt had an offset of -59 mV, too near a span of +-63 mV.
-STEPS    = [64e-3, 32e-3, 16e-3, 8e-3, 4e-3, 2e-3]
-OVERDRIVE = 1e-3                    # least overdrive of a timed decision, as the decision bench's
-START    = 2e-9                     # first conversion; the clock deck's supply ramps in 1 ns
+STEPS          = [64e-3, 32e-3, 16e-3, 8e-3, 4e-3, 2e-3]
+WINDOW         = 0.3                # a step's window, of a period
+OVERDRIVE      = 1e-3               # least overdrive of a timed decision, as the decision bench's
+START          = 2e-9               # first conversion; the clock deck's supply ramps in 1 ns
+COMPARE_RELTOL = 1e-3               # 3e-3 stopped on a timestep too small
+COMPARE_STEP   = 5e-9               # largest time step, s; 1 ns gave the same figures
 # A decision takes about 1 ns, so the comparators run four times faster than
 # the converter. Their phases come from bench sources that copy the clock
-# generator's edges at the corner: each edge's delay from its CLK edge, its
-# 10-90 % time, and the complements' skew, which moved the thresholds by
-# about 10 mV at tt against sources with equal 100 ps edges.
+# generator's edges at the corner: each edge's delay from its CLK edge and
+# its 10-90 % time. The thresholds follow the edges closely: at tt, sources
+# with equal 100 ps edges moved them by about 10 mV, and removing the 30 ps
+# skew between p1e and p1eb alone by 8 mV.
 COMPARE_PERIOD = 25e-9
 PERIOD20       = 50e-9
 CLOCK_STOP     = 82e-9
@@ -671,13 +675,6 @@ def comparators_deck(env, edges):
     return bench.deck("comparators", env, body, control, wrappers=["subadc"])
 
 
-WINDOW = 0.3                        # of a period
-
-
-COMPARE_RELTOL = 1e-3
-COMPARE_STEP   = 5e-9               # largest time step, s; 1 ns gave the same figures
-
-
 def decision_times(supply):
     """Every decision's time from the latch clock's rise to the comparator's
     ready. The sub-ADC's gates and the DAC drive add a few tens of ps."""
@@ -709,8 +706,8 @@ def clock_deck(env):
     supply = float(env["vdd"])
     half, low, high = supply / 2, 0.1 * supply, 0.9 * supply
     after = CLOCK_RISE - 1e-9
-    # a 50 ps cap on the step gives the clock bench's intervals within 2 ps
-    control = [f"save {names}", f"tran 0.5n {CLOCK_STOP:g} 0 50p uic"]
+    # a 200 ps cap on the step gave every edge within 1 ps of a 50 ps cap at tt
+    control = [f"save {names}", f"tran 0.5n {CLOCK_STOP:g} 0 200p uic"]
     for name in PHASES:
         control += [f"meas tran at_rise when v({name})={half} rise=1 td={after:.6g}",
                     f"meas tran at_fall when v({name})={half} fall=1 td={after:.6g}",
