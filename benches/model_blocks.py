@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from vetra import bench, blocks  # noqa: E402
+from vetra import bench, blocks, model  # noqa: E402
 
 
 def main():
@@ -19,9 +19,9 @@ def main():
     folder = Path(env["dir"])
     corner, trim, notes, seconds = blocks.block_parameters(env)
     seed = os.environ.get("SIGNOFF_SEED") or "none"
-    blocks.write_params(corner, folder / "model.params", f"corner {env['corner']}, seed {seed}")
-    blocks.write_params(trim, folder / "model_trim.params", f"trim condition of corner {env['corner']}, seed {seed}")
-    for key in blocks.KEYS:
+    model.write_params(corner, folder / "model.params", f"corner {env['corner']}, seed {seed}")
+    model.write_params(trim, folder / "model_trim.params", f"trim condition of corner {env['corner']}, seed {seed}")
+    for key in model.KEYS:
         print(f"{key} = {corner[key]:.9g}")
     for key in blocks.STAGE1_KEYS:
         print(f"trim_{key} = {trim[key]:.9g}")

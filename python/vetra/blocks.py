@@ -7,7 +7,6 @@ corner and at the trim condition in one session, so both share one draw."""
 
 import math
 import os
-import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -19,11 +18,6 @@ from . import bench
 # Parameter file
 # ------------------------------------------------------------------------------
 STAGES = range(1, 7)
-KEYS = (["vref", "period", "amplify", "amplify_20m"]
-        + [f"s{k}_cs" for k in STAGES] + [f"s1_bit{b}" for b in range(5)]
-        + [f"s{k}_{name}" for name in ("cf", "cp", "a0", "tau", "slew", "noise") for k in STAGES]
-        + [f"sub{k}_offset_{side}" for k in STAGES for side in ("high", "low")]
-        + ["flash_offset_high", "flash_offset_middle", "flash_offset_low"])
 STAGE1_KEYS = ["s1_cs"] + [f"s1_bit{b}" for b in range(5)] + [f"s1_{name}" for name in ("cf", "cp", "a0", "tau", "slew", "noise")]
 
 VREF       = 0.5                # VREFP - VREFN, V
@@ -42,57 +36,6 @@ WORKERS    = 2                  # ngspice processes at once
 SLEW_FROM  = 100e-9
 BETA_POINT  = round(math.log10(BETA_HZ / GAIN_HZ))     # in a sweep of one point a decade
 CROSS_POINT = round(math.log10(CROSS_HZ / BETA_HZ))
-
-
-class ParamsError(Exception):
-    """A parameter file or a set of values that is not the model's."""
-
-
-def write_params(values, path, comment=""):
-    """Write key = value lines; a missing, extra or non-finite value raises."""
-    missing = [key for key in KEYS if key not in values]
-    extra = [key for key in values if key not in KEYS]
-    if missing or extra:
-        raise ParamsError("missing: " + " ".join(missing) + "; unknown: " + " ".join(extra))
-    lines = [f"# {line}".rstrip() for line in comment.splitlines()]
-    for key in KEYS:
-        value = values[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ParamsError(f"{key} = {value!r} is not a finite number")
-        lines.append(f"{key:<20} = {float(value):.9g}")
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def read_params(path):
-    """{key: value} from a parameter file, which must hold every key once."""
-    path = Path(path)
-    if not path.is_file():
-        raise ParamsError(f"{path}: no such parameter file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", text)
-        if not match:
-            raise ParamsError(f"{path}:{number}: not a key = value line")
-        key, word = match.groups()
-        if key not in KEYS:
-            raise ParamsError(f"{path}:{number}: unknown key {key}")
-        if key in values:
-            raise ParamsError(f"{path}:{number}: {key} repeated")
-        try:
-            value = float(word)
-        except ValueError:
-            raise ParamsError(f"{path}:{number}: {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise ParamsError(f"{path}:{number}: {key} is not finite")
-        values[key] = value
-    missing = [key for key in KEYS if key not in values]
-    if missing:
-        raise ParamsError(f"{path}: missing " + " ".join(missing))
-    return values
-
 
 # ------------------------------------------------------------------------------
 # Reading logs and tables

@@ -72,12 +72,15 @@ def read_params(path):
     return values
 
 
-def write_params(values, path):
-    """One key = value line per key, in the contract's order."""
+def write_params(values, path, comment=""):
+    """One key = value line per key, in the contract's order, after the comment."""
     check_keys(values, path)
-    lines = []
+    lines = [f"# {line}".rstrip() for line in comment.splitlines()]
     for key in KEYS:
-        value = float(values[key])
+        value = values[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{path}: {key} = {value!r} is not a number")
+        value = float(value)
         if not math.isfinite(value):
             raise ValueError(f"{path}: {key} = {value} is not finite")
         lines.append(f"{key:<22}= {value!r}")

@@ -1,70 +1,11 @@
 # ==============================================================================
-# test_blocks.py    Parameter file and block-run readings
+# test_blocks.py    Readings of the block runs
 # ==============================================================================
 import math
 
 import pytest
 
 from vetra import bench, blocks
-
-CASES = __import__("pathlib").Path(__file__).resolve().parents[1] / "cases"
-
-
-def ideal():
-    return blocks.read_params(CASES / "model_blocks_ideal.params")
-
-
-# ------------------------------------------------------------------------------
-# Parameter file
-# ------------------------------------------------------------------------------
-def test_written_file_reads_back(tmp_path):
-    values = ideal()
-    values["s1_cs"] = 4.125e-13
-    blocks.write_params(values, tmp_path / "model.params", "corner tt")
-    assert blocks.read_params(tmp_path / "model.params") == values
-
-
-def test_write_refuses_a_missing_key(tmp_path):
-    values = ideal()
-    del values["flash_offset_middle"]
-    with pytest.raises(blocks.ParamsError):
-        blocks.write_params(values, tmp_path / "model.params")
-
-
-def test_write_refuses_an_extra_key(tmp_path):
-    values = ideal()
-    values["s7_cs"] = 1e-13
-    with pytest.raises(blocks.ParamsError):
-        blocks.write_params(values, tmp_path / "model.params")
-
-
-@pytest.mark.parametrize("bad", [math.nan, math.inf, "1e-13", None, True])
-def test_write_refuses_a_value_that_is_not_a_finite_number(tmp_path, bad):
-    values = ideal()
-    values["s2_a0"] = bad
-    with pytest.raises(blocks.ParamsError):
-        blocks.write_params(values, tmp_path / "model.params")
-
-
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("s3_tau", "s3_time"),                      # unknown key
-    lambda text: text + "vref = 0.5\n",                                   # repeated key
-    lambda text: text.replace("period", "# period"),                      # missing key
-    lambda text: text.replace("= 0.5", "= half", 1),                      # not a number
-    lambda text: text.replace("= 0.5", "= nan", 1),                       # not finite
-    lambda text: text.replace("vref", "vref 0.5 =", 1),                   # garbled line
-])
-def test_read_refuses_a_garbled_file(tmp_path, change):
-    path = tmp_path / "model.params"
-    path.write_text(change((CASES / "model_blocks_ideal.params").read_text()))
-    with pytest.raises(blocks.ParamsError):
-        blocks.read_params(path)
-
-
-def test_read_refuses_a_missing_file(tmp_path):
-    with pytest.raises(blocks.ParamsError):
-        blocks.read_params(tmp_path / "none.params")
-
 
 # ------------------------------------------------------------------------------
 # Capacitances from currents
