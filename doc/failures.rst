@@ -143,7 +143,16 @@ comparator_decide at ss_cold, and none was kept.
   because its first stage must pull its outputs below the NMOS threshold at
   1.08 V before the latch starts.
 
-The comparator stays as it was, and the row stands in the pending list.
+The third attempt looked for time outside the regeneration, in the readout
+and the tail, in comparator_decide at ss_cold. Reading inverters of twice the
+width gave 1.21 ns, ready gates of twice the width 1.20 ns, both with a 12 um
+tail 1.19 ns, latch devices of 4 um 1.21 ns, and 4 um latch devices with a
+16 um tail 1.19 ns. None beat the 1.18 ns of the design as it stands, because
+the regeneration of the core sets the time and only larger input devices
+shorten it, which loads the sampled thresholds.
+
+The comparator stays as it was, and after three attempts the row stays open
+in the pending list with its best figure.
 
 1.10 DVALID never rose after power-up
 -------------------------------------

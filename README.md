@@ -93,10 +93,15 @@ The tests, then `signoff run` on every configuration in `signoff/`, are run by
 and the minutes of every bench.
 
 The real-number model of the converter (`model/`) is built into
-`build/model/converter.vvp` by `make model`. `python/vetra/model.py` writes
-and reads its parameter file and runs it on a list of inputs, and
-`python/vetra/spectrum.py` makes the coherent sine and reads the SNDR of its
-codes. `tests/cases/model_ideal.params` is an ideal converter in that format.
+`build/model/converter.vvp` by `make model`. `python/vetra/blocks.py` runs the
+block simulations that give it its parameters at a corner and seed,
+`python/vetra/model.py` writes and reads its parameter file and runs it on a
+list of inputs, `python/vetra/trim.py` is the production trim procedure on
+forced-code readings, and `python/vetra/spectrum.py` makes the coherent sine
+and reads the SNDR of its codes. The bench `model_sndr` puts them together,
+and `adc_ramp` runs the model beside the transistors on the same 32 inputs.
+After a sign-off run, `make plots` writes the datasheet's plots into `doc/`
+and its results table into `build/results.rst`.
 
 The stage-1 cell `mdac1_core` is drawn from the kit's PCells into
 `build/gds/mdac1_core.gds` by `make layout` (`layout/mdac1_core.py`), and
