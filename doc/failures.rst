@@ -400,3 +400,33 @@ the null. The fault lies in reading far from the null, which the search
 needs only for its sign. Nothing is changed, and mdac1_trim, which reads J
 from residues, checks the gain of the word it finds and of the words read
 nearest J - 1 of +-0.07 %.
+
+
+1.24 Block runs of the model
+----------------------------
+
+The first block runs cost 9 core-minutes a corner, 7.7 of them in one deck
+of the fifteen comparators on two clock generators, against the 1.2 of the
+CPU budget. The comparators now run a successive approximation of six
+decisions in one transient, on bench sources that copy the clock
+generator's edges and loads at the corner, and a short deck of the clock
+generator alone gives the phases. Plain 100 ps sources read -4 mV where the
+generator gives -13.5 mV, so the edges must be copied. The trim condition
+measures only the loop and copies the capacitors from the corner. The set
+then costs 1.0 to 1.5 core-minutes a run.
+
+At ss_cold the comparator's input lagged its source by up to 0.9 mV, and the
+check that the input followed the plan stopped every run there. The offset
+is now the input's own last position. With mismatch, the stage 2-6 feedback
+factor read as loop gain over amplifier gain at 10 kHz came out between
+0.19 and 0.56 and once gave a negative parasitic, which stopped the model.
+It is read at 1 MHz, where the compensation sets both gains. The stage 2-6
+DC gain still reads 75 to 91 dB with mismatch against 74 dB without, which
+moves k by less than 0.1 % and is not explained yet. The slew of stages 2
+to 6 first read 1.2 V/ns, which was the feedthrough of p2's edge, and is now
+read after it.
+
+The sub-ADC thresholds of the block runs sit about 14 mV inside their
+nominal values at tt, where subadc_threshold reads about 28 mV. The two
+benches differ in input load, input waveform and clock loads, and the cause
+of the gap is not found yet. Both stay far inside the redundancy of 125 mV.
