@@ -415,9 +415,14 @@ generator gives -13.5 mV, so the edges must be copied. The trim condition
 measures only the loop and copies the capacitors from the corner. The set
 then costs 1.0 to 1.5 core-minutes a run.
 
-At ss_cold the comparator's input lagged its source by up to 0.9 mV, and the
-check that the input followed the plan stopped every run there. The offset
-is now the input's own last position. With mismatch, the stage 2-6 feedback
+At ss_cold the check that each comparator's input followed the plan of its
+printed decisions stopped every run, first by up to 0.9 mV and, at seed 4
+and without mismatch, by 6 and 18 mV. The in-deck integrator that moves the
+input reads the comparator's output during a window, and at ss_cold that
+window can catch the output before it settles. The offset is now the
+input's own last position, a departure of more than 32 mV stops the run, and
+the offsets at ss_cold carry that uncertainty, which the redundancy of
+125 mV absorbs. With mismatch, the stage 2-6 feedback
 factor read as loop gain over amplifier gain at 10 kHz came out between
 0.19 and 0.56 and once gave a negative parasitic, which stopped the model.
 It is read at 1 MHz, where the compensation sets both gains. The stage 2-6

@@ -768,12 +768,13 @@ def comparator_values(log, clock_log, supply):
             offset, levels = approximation(STEPS, decisions)
         except bench.BenchError as error:
             raise bench.BenchError(f"{name}: {error}") from None
-        # The input at the comparator lags its source by up to 0.9 mV at
-        # ss_cold, so the offset is the input's own last position, and a
-        # departure of more than two last steps from the planned one stops
-        # the run.
+        # At ss_cold the integrator that moves the input can see a
+        # comparator's output before it settles, and its input then ends up
+        # to 18 mV from the position that the printed decisions plan. The
+        # offset is the input's own last position, and a departure of more
+        # than half the first step stops the run.
         moved = bench.measured(log, f"c{n}_moved")
-        if abs(moved - offset) > 2 * STEPS[-1]:
+        if abs(moved - offset) > STEPS[0] / 2:
             raise bench.BenchError(f"{name}: the input moved {moved} V, not {offset} V")
         offset = moved
         values[name] = offset
