@@ -169,207 +169,103 @@ stage from short AC runs at the seed's mismatch, the offsets of all fifteen
 comparators from one deck, and the amplify time from the clock generator at
 10 and 20 MHz. Converter transients are too slow to serve as parameter runs.
 
-4. Results
-==========
+4. Electrical characteristics
+=============================
 
-The figures below come from the sign-off run of this release
-(`signoff run signoff/adc.toml` in CI, schematic netlists with junction areas
-and wire estimates, the kit's corners tt, ss_cold, ss_hot and ff_hot, and five
-mismatch seeds where a row asks for them). The table gives the worst value of
-each row over its corners and seeds.
+4.1 Rows of the specification
+-----------------------------
+
+The table below gives every row of the sign-off run that CI made on a clean
+clone of this release (`signoff run signoff/adc.toml`, corners tt, ss_cold,
+ss_hot and ff_hot, five mismatch seeds where a row asks for them), with its
+worst, least and greatest figure and the corner where the worst falls.
+tools/results_rst.py wrote it from that run's table. The netlist column says
+what each bench simulates. Extraction means the drawn stage-1 cell's
+extracted netlist, with every other block from its schematic, and model
+means the real-number model with parameters from block runs of those same
+netlists at the same corner and seed. Signoff reports any run that holds a
+schematic leaf as on the schematic.
+
+RESULTS_TABLE
+
+The rows comparator_decision and bootstrap_stress are missed after three
+attempts each and stand in the pending list (section 5).
+
+4.2 Converter and model
+-----------------------
+
+The 32-point ramp of the whole converter at tt gave the ideal code for every
+input, and the same converter at each corner gave the ideal code for each of
+its four judged inputs from power-up, with the input common mode alternating
+between VCM - 50 mV and VCM + 50 mV. The model, with parameters from block
+runs at tt, gave the transistors' code on every one of the 32 inputs.
+
+The trim procedure on the model's forced-code readings chose word 17 at
+every corner and seed but at ss_hot and ff_hot, where seeds chose 17 or 18.
+mdac1_trim chose word 17 on the transistors at every corner. With the word
+held at the corner's own supply and temperature, the model's SNDR for a
+-1 dBFS sine near Nyquist lies between SNDR_LEAST and SNDR_GREATEST dB at
+10 MS/s over the 20 runs, and between SNDR20_LEAST and SNDR20_GREATEST dB at
+20 MS/s. An ideal 8-bit model gives 48.75 dB on the same record. The plots
+below are doc/sndr_corners.png, doc/spectrum.png and doc/trim_gain.png,
+written by tools/datasheet_plots.py from the model_sndr runs of the sign-off
+run. The spectrum is that of the worst corner and seed, and the gain against
+the trim word follows from the parameters that seed 1's block runs gave at
+each corner.
+
+.. image:: sndr_corners.png
+   :width: 48 %
+
+.. image:: spectrum.png
+   :width: 48 %
+
+.. image:: trim_gain.png
+   :width: 48 %
+
+4.3 Stage-1 settling on the extraction
+--------------------------------------
+
+The plot below is doc/settling.png, written by tools/datasheet_plots.py from
+the mdac1_settle runs of the sign-off run on the extraction of the drawn
+cell. It shows the residue's distance from its final value after the DAC
+connects for a full-scale step, at each corner. The residue is within
+0.1 % of full scale well before 20 ns at every corner.
+
+.. image:: settling.png
+   :width: 48 %
+
+4.4 Power
+---------
+
+The supply power at 10 MS/s and tt is split below. adc_ramp read the analog
+supply current over its 32 conversions, ota1_ac read the stage-1 amplifier's
+current, and logic_flow gave the correction logic's power at the typical
+Liberty corner and 10 MHz, which adc_ramp adds because the logic runs in
+Icarus.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where
-     - Status
-   * - Stage-1 interstage gain error from 2 after trim
-     - at least -0.25, at most 0.25
-     - -0.10238
-     - %
-     - ff_hot
-     - met on the schematic
-   * - Untrimmed stage-1 gain error inside the trim range (margin)
-     - at least 0
-     - 
-     - %
-     - 
-     - not measured
-   * - Trim range, code 0 to code 31 (at least +-2 %)
-     - at least 4
-     - 
-     - %
-     - 
-     - not measured
-   * - Trim step, span over 31 codes
-     - at most 0.13
-     - 
-     - %
-     - 
-     - not measured
-   * - Stage-1 OTA DC gain
-     - at least 66
-     - 67.246
-     - dB
-     - ff_hot
-     - met on the schematic
-   * - Stage-1 differential loop phase margin, amplify configuration
-     - at least 60
-     - 73.132
-     - deg
-     - ff_hot
-     - met on the schematic
-   * - Stage-1 residue error 20 ns after a full-scale step
-     - at most 0.1
-     - 0.28698
-     - %
-     - ss_hot
-     - missed on the schematic
-   * - Stage-1 common-mode loop phase margin, amplify configuration
-     - at least 45
-     - 102.92
-     - deg
-     - ss_cold
-     - met on the schematic
-   * - Stage 2-6 differential loop phase margin, amplify configuration
-     - at least 60
-     - 73.981
-     - deg
-     - ff_hot
-     - met on the schematic
-   * - Stage 2-6 common-mode loop phase margin, amplify configuration
-     - at least 45
-     - 103.87
-     - deg
-     - ss_cold
-     - met on the schematic
-   * - Stage-1 residue error in the tenth cycle after power-up
-     - at most 0.1
-     - 0.00084
-     - %
-     - ss_cold
-     - met on the schematic
-   * - Largest code error of a short ramp from power-up, transistors
-     - at most 1
-     - 0
-     - LSB
-     - tt
-     - met on the schematic
-   * - Largest code error of a 32-point ramp, transistors
-     - at most 1
-     - 0
-     - LSB
-     - tt
-     - met on the schematic
-   * - Model against transistors on every code of the 32-point ramp
-     - at most 1
-     - 
-     - LSB
-     - 
-     - not measured
-   * - Supply power at 10 MS/s, bench references excluded
-     - at most 2.5
-     - 1.4722
-     - mW
-     - tt
-     - met on the schematic
-   * - SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model
-     - at least 46
-     - 
-     - dB
-     - 
-     - not measured
-   * - SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model
-     - at least 47
-     - 
-     - dB
-     - 
-     - not measured (stretch)
-   * - Self-checking and reset benches of the correction logic, failures
-     - at most 0
-     - 0
-     - 
-     - tt
-     - met
-   * - Worst setup slack, slow and fast corners, 5 % derate
-     - at least 0
-     - 9.6478
-     - ns
-     - tt
-     - met
-   * - Worst hold slack, slow and fast corners, 5 % derate
-     - at least 0
-     - 0.1115
-     - ns
-     - tt
-     - met
-   * - Detailed-route violations of the correction logic
-     - at most 0
-     - 0
-     - 
-     - tt
-     - met
-   * - p1 width at 45 % duty, at least 0.45 T - 2 ns (design review R8)
-     - at least 43
-     - 43.051
-     - ns
-     - ss_cold
-     - met on the schematic
-   * - p2 width at 55 % duty, at least 0.45 T - 2 ns (design review R8)
-     - at least 43
-     - 43.197
-     - ns
-     - ss_cold
-     - met on the schematic
-   * - Non-overlap from p1 to p2
-     - at least 1, at most 2
-     - 1.8762
-     - ns
-     - ss_cold
-     - met on the schematic
-   * - p1e falls ahead of p1
-     - at least 0.3, at most 0.6
-     - 0.30421
-     - ns
-     - ff_hot
-     - met on the schematic
-   * - Comparator latch after its own stage's p1e falls
-     - at least 0.2
-     - 0.25753
-     - ns
-     - ff_hot
-     - met on the schematic
-   * - Comparator decision at 1 mV overdrive, including its SR latch
-     - at most 1
-     - 1.177
-     - ns
-     - ss_cold
-     - missed on the schematic
-   * - Largest voltage across gate, drain and source pairs in the bootstrap
-     - at most 1.32
-     - 1.6281
-     - V
-     - ff_hot
-     - missed on the schematic
-   * - Largest on-resistance of the bootstrapped switch over the input range
-     - at most 100
-     - 81.19
-     - ohm
-     - ss_hot
-     - met on the schematic
+   * - Item
+     - Power (mW)
+     - Run
+   * - Stage-1 amplifier
+     - OTA1_POWER
+     - ota1_ac at tt, 1.2 V times its supply current
+   * - Stages 2 to 6, sub-ADCs, flash, clock generator, bias and switches
+     - REST_POWER
+     - adc_ramp at tt less the stage-1 amplifier
+   * - Analog in all
+     - ANALOG_POWER
+     - adc_ramp at tt
+   * - Correction logic
+     - 0.040
+     - logic_flow, typical corner, 10 MHz
+   * - Total
+     - TOTAL_POWER
+     - adc_ramp at tt (power_mw)
 
-The 32-point ramp of the whole converter at tt gave the ideal code for every
-input, and the same converter at each corner gave the ideal code for each of
-its eight judged inputs from power-up, with the input common mode alternating
-between VCM - 50 mV and VCM + 50 mV. Supply power includes 0.05 mW for the
-correction logic, which is its budget. The flow's estimate in logic_flow was
-0.040 mW at 10 MHz with the timer's default activity.
-
-4.2 Stage 1 drawn
+4.5 Stage 1 drawn
 -----------------
 
 The stage-1 MDAC is drawn as one cell, mdac1_core, by layout/mdac1_core.py
@@ -388,7 +284,7 @@ node by 0.0092 fF or less a pair, a net that moves with the decision by
 the two sides by 0.021 fF or less. No floating metal couples to either
 summing node.
 
-4.3 Trim range at every carry
+4.6 Trim range at every carry
 -----------------------------
 
 make range-carries read the stage-1 gain at codes 0, 7, 8, 15, 16, 23, 24 and
@@ -434,7 +330,7 @@ and the carry into 16 by about 0.83 times, so a trimmed part can sit up to
 0.073 % from J = 1 next to those carries, past the half step of 0.065 % that
 the gain budget of vetra-mdac architecture, section 5, carries.
 
-4.4 Memory of the previous residue
+4.7 Memory of the previous residue
 ----------------------------------
 
 make memory converted one input of -150 mV at code 16 with the decision
@@ -466,7 +362,7 @@ own residue.
 At ss_cold the run stopped once on a timestep too small during the supply
 ramp and ran again at trtol 7, as every stage-1 deck does.
 
-4.5 Range crossings
+4.8 Range crossings
 -------------------
 
 Each block's shortest bench ran once, outside CI, at the crossings of the
@@ -622,13 +518,19 @@ their rows, as they do at the corners, and stand in the pending list.
 5. Limits of this release
 =========================
 
-The items below are open and stand in the pending list with their reasons.
+The items below are open. The first two stand in the pending list with their
+reasons after three attempts each.
 
-- The comparator decides in 1.18 ns at ss_cold against a 1.0 ns budget, after
-  two of three attempts.
+- The comparator decides in 1.18 ns at ss_cold for 1 mV of overdrive against
+  a 1.0 ns budget.
 - The bootstrapped switch puts up to 1.63 V across a device at a clock edge
-  against 1.32 V, after three attempts.
-- The real-number model, its SNDR after trim, and the production trim
-  procedure on codes are not built.
+  against 1.32 V.
+- On the extraction, ota1's DC gain at ss_hot is 69.8 dB, 0.2 dB under the
+  design target of 70 dB, and the stage-1 loop's margin at ff_hot is 61.4
+  degrees against the design target of 70. Both meet the specification's
+  rows, and the settling row that they serve is met at every corner.
+- The model's comparator offsets at ss_cold carry up to 18 mV of uncertainty
+  from the block runs (vetra-mdac design failures, section 1.24), which the
+  redundancy absorbs.
 - Only the stage-1 MDAC is drawn. Stages 2 to 6, the sub-ADCs, the flash,
   the clock generator and the bias are simulated from their schematics.

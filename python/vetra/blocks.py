@@ -29,7 +29,7 @@ GAIN_HZ    = 10.0               # DC gain
 BETA_HZ    = 1e6                # feedback factor, loop gain over amplifier gain
 CROSS_HZ   = 1e7                # ten times the loop gain here is the integrator's crossing
 INDUCTANCE = 1e9                # holds, H
-WORKERS    = 2                  # ngspice processes at once
+WORKERS    = 1                  # ngspice processes at once, since signoff runs the benches side by side
 # The slew is read from 1 ns after p2 rises at 99 ns. Before that the
 # switches' feedthrough moves the stage 2-6 outputs at up to 1 V/ns for
 # 0.3 ns, which a window from 99 ns read as a slew six to ten times too fast.
