@@ -27,11 +27,11 @@ fi
 # ------------------------------------------------------------------------------
 # Testbenches
 # ------------------------------------------------------------------------------
-# Each run is a testbench and its plusargs; the model-driven one runs once a
-# record.
+# Each run is a testbench and its plusargs; the self-checking bench runs
+# once on its own patterns and once on each record of the model.
 runs=("correction_tb" "correction_reset_tb"
-      "correction_model_tb +decisions=$work/model/ramp/model_codes.txt"
-      "correction_model_tb +decisions=$work/model/sine/model_codes.txt")
+      "correction_tb +decisions=$work/model/ramp/model_codes.txt"
+      "correction_tb +decisions=$work/model/sine/model_codes.txt")
 
 total=0
 for run in "${runs[@]}"; do

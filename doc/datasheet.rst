@@ -186,7 +186,297 @@ means the real-number model with parameters from block runs of those same
 netlists at the same corner and seed. Signoff reports any run that holds a
 schematic leaf as on the schematic.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Least
+     - Greatest
+     - Unit
+     - Where
+     - Netlist
+     - Status
+   * - Stage-1 interstage gain error from 2 after trim (s1_gain_trimmed)
+     - at least -0.25, at most 0.25
+     - -0.08982
+     - -0.08982
+     - -0.04831
+     - %
+     - ss_hot
+     - extraction, stage 2 schematic
+     - met on the schematic
+   * - Untrimmed stage-1 gain error inside the trim range (margin) (s1_untrimmed_inside_range)
+     - at least 0
+     - 1.6218
+     - 1.6218
+     - 1.9574
+     - %
+     - ss_hot sample 3
+     - extraction, stage 2 schematic
+     - met on the schematic
+   * - Trim range, code 0 to code 31 (at least +-2 %) (s1_trim_span)
+     - at least 4
+     - 4.0071
+     - 4.0071
+     - 4.0259
+     - %
+     - ff_hot sample 2
+     - extraction, stage 2 schematic
+     - met on the schematic
+   * - Trim step, span over 31 codes (s1_trim_step)
+     - at most 0.13
+     - 0.12987
+     - 0.12926
+     - 0.12987
+     - %
+     - ss_hot sample 1
+     - extraction, stage 2 schematic
+     - met on the schematic
+   * - Stage-1 OTA DC gain (ota1_dc_gain)
+     - at least 66
+     - 69.811
+     - 69.811
+     - 76.651
+     - dB
+     - ss_hot
+     - extraction
+     - met
+   * - Stage-1 differential loop phase margin, amplify configuration (s1_loop_pm)
+     - at least 60
+     - 61.4
+     - 61.4
+     - 76.558
+     - deg
+     - ff_hot
+     - extraction
+     - met on the schematic
+   * - Stage-1 residue error 20 ns after a full-scale step (s1_settling)
+     - at most 0.1
+     - 0.013184
+     - 0.0035139
+     - 0.013184
+     - %
+     - ff_hot
+     - extraction, stage 2 schematic
+     - met on the schematic
+   * - Stage-1 common-mode loop phase margin, amplify configuration (s1_cm_loop_pm)
+     - at least 45
+     - 100.45
+     - 100.45
+     - 109.19
+     - deg
+     - ss_cold
+     - extraction
+     - met on the schematic
+   * - Stage 2-6 differential loop phase margin, amplify configuration (backend_loop_pm)
+     - at least 60
+     - 73.353
+     - 73.353
+     - 94.232
+     - deg
+     - ff_hot
+     - schematic
+     - met on the schematic
+   * - Stage 2-6 common-mode loop phase margin, amplify configuration (backend_cm_loop_pm)
+     - at least 45
+     - 103.7
+     - 103.7
+     - 111.37
+     - deg
+     - ss_cold
+     - schematic
+     - met on the schematic
+   * - Stage-1 residue error in the tenth cycle after power-up (s1_startup)
+     - at most 0.1
+     - 0
+     - 0
+     - 0
+     - %
+     - tt
+     - extraction, stage 2 schematic
+     - met on the schematic
+   * - Largest code error of a short ramp from power-up, transistors (adc_codes_corners)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - LSB
+     - tt
+     - extraction of stage 1, schematics
+     - met on the schematic
+   * - Largest code error of a 32-point ramp, transistors (adc_codes_typical)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - LSB
+     - tt
+     - extraction of stage 1, schematics
+     - met on the schematic
+   * - Model against transistors on every code of the 32-point ramp (model_agreement)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - LSB
+     - tt
+     - model and transistors
+     - met on the schematic
+   * - Supply power at 10 MS/s, bench references excluded (supply_power)
+     - at most 2.5
+     - 1.6879
+     - 1.6879
+     - 1.6879
+     - mW
+     - tt
+     - extraction of stage 1, schematics
+     - met on the schematic
+   * - SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model (sndr)
+     - at least 46
+     - 47.539
+     - 47.539
+     - 48.375
+     - dB
+     - tt sample 2
+     - model
+     - met on the schematic
+   * - SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model (sndr_20msps)
+     - at least 47
+     - 48.026
+     - 48.026
+     - 48.278
+     - dB
+     - ff_hot
+     - model
+     - met on the schematic (stretch)
+   * - Self-checking and reset benches of the correction logic, failures (logic_bench)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
+     - RTL
+     - met
+   * - Worst setup slack, slow and fast corners, 5 % derate (logic_setup_slack)
+     - at least 0
+     - 9.6478
+     - 9.6478
+     - 9.6478
+     - ns
+     - tt
+     - routed logic
+     - met
+   * - Worst hold slack, slow and fast corners, 5 % derate (logic_hold_slack)
+     - at least 0
+     - 0.1115
+     - 0.1115
+     - 0.1115
+     - ns
+     - tt
+     - routed logic
+     - met
+   * - Detailed-route violations of the correction logic (logic_route)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     -
+     - tt
+     - routed logic
+     - met
+   * - p1 width at 45 % duty, at least 0.45 T - 2 ns (design review R8) (clock_p1_width)
+     - at least 43
+     - 43.051
+     - 43.051
+     - 43.828
+     - ns
+     - ss_cold
+     - schematic
+     - met on the schematic
+   * - p2 width at 55 % duty, at least 0.45 T - 2 ns (design review R8) (clock_p2_width)
+     - at least 43
+     - 43.195
+     - 43.195
+     - 43.901
+     - ns
+     - ss_cold
+     - schematic
+     - met on the schematic
+   * - Non-overlap from p1 to p2 (clock_nonoverlap)
+     - at least 1, at most 2
+     - 1.8768
+     - 1.1355
+     - 1.8768
+     - ns
+     - ss_cold
+     - schematic
+     - met on the schematic
+   * - p1e falls ahead of p1 (clock_early)
+     - at least 0.3, at most 0.6
+     - 0.30422
+     - 0.30422
+     - 0.5866
+     - ns
+     - ff_hot
+     - schematic
+     - met on the schematic
+   * - Comparator latch after its own stage's p1e falls (clock_latch)
+     - at least 0.2
+     - 0.25755
+     - 0.25755
+     - 0.4722
+     - ns
+     - ff_hot
+     - schematic
+     - met on the schematic
+   * - Comparator decision at 1 mV overdrive, including its SR latch (comparator_decision)
+     - at most 1
+     - 1.177
+     - 0.36825
+     - 1.177
+     - ns
+     - ss_cold
+     - schematic
+     - missed on the schematic
+   * - Largest voltage across gate, drain and source pairs in the bootstrap (bootstrap_stress)
+     - at most 1.32
+     - 1.6281
+     - 1.4906
+     - 1.6281
+     - V
+     - ff_hot
+     - schematic
+     - missed on the schematic
+   * - Largest on-resistance of the bootstrapped switch over the input range (bootstrap_ron)
+     - at most 100
+     - 81.19
+     - 50.779
+     - 81.19
+     - ohm
+     - ss_hot
+     - schematic
+     - met on the schematic
+   * - Largest sub-ADC threshold error at input common modes VCM - 50 mV and VCM + 50 mV (design review R5) (subadc_threshold)
+     - at most 60
+     - 32.478
+     - 24.077
+     - 32.478
+     - mV
+     - ss_cold
+     - schematic
+     - met on the schematic
+   * - SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model, typical corner without mismatch (sndr_typical)
+     - at least 46
+     - 48.148
+     - 48.148
+     - 48.148
+     - dB
+     - tt
+     - model
+     - met on the schematic
 
 The rows comparator_decision and bootstrap_stress are missed after three
 attempts each and stand in the pending list (section 5).
@@ -204,9 +494,10 @@ The trim procedure on the model's forced-code readings chose word 17 at
 every corner and seed but at ss_hot and ff_hot, where seeds chose 17 or 18.
 mdac1_trim chose word 17 on the transistors at every corner. With the word
 held at the corner's own supply and temperature, the model's SNDR for a
--1 dBFS sine near Nyquist lies between SNDR_LEAST and SNDR_GREATEST dB at
-10 MS/s over the 20 runs, and between SNDR20_LEAST and SNDR20_GREATEST dB at
-20 MS/s. An ideal 8-bit model gives 48.75 dB on the same record. The plots
+-1 dBFS sine near Nyquist lies between 47.54 and 48.38 dB at
+10 MS/s over the 20 runs, and between 47.55 and 48.37 dB at
+20 MS/s, where the stretch row at the four corners without mismatch reads
+48.03 to 48.28 dB. An ideal 8-bit model gives 48.75 dB on the same record. The plots
 below are doc/sndr_corners.png, doc/spectrum.png and doc/trim_gain.png,
 written by tools/datasheet_plots.py from the model_sndr runs of the sign-off
 run. The spectrum is that of the worst corner and seed, and the gain against
@@ -228,8 +519,9 @@ each corner.
 The plot below is doc/settling.png, written by tools/datasheet_plots.py from
 the mdac1_settle runs of the sign-off run on the extraction of the drawn
 cell. It shows the residue's distance from its final value after the DAC
-connects for a full-scale step, at each corner. The residue is within
-0.1 % of full scale well before 20 ns at every corner.
+connects for a full-scale step, at each corner. At 20 ns the residue lies
+0.0035 to 0.013 % of full scale from its final value over the four corners,
+against the 0.1 % of the specification's row.
 
 .. image:: settling.png
    :width: 48 %
@@ -250,19 +542,19 @@ Icarus.
      - Power (mW)
      - Run
    * - Stage-1 amplifier
-     - OTA1_POWER
+     - 0.608
      - ota1_ac at tt, 1.2 V times its supply current
    * - Stages 2 to 6, sub-ADCs, flash, clock generator, bias and switches
-     - REST_POWER
+     - 1.040
      - adc_ramp at tt less the stage-1 amplifier
    * - Analog in all
-     - ANALOG_POWER
+     - 1.648
      - adc_ramp at tt
    * - Correction logic
      - 0.040
      - logic_flow, typical corner, 10 MHz
    * - Total
-     - TOTAL_POWER
+     - 1.688
      - adc_ramp at tt (power_mw)
 
 4.5 Stage 1 drawn

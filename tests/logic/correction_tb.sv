@@ -25,6 +25,7 @@ module correction_tb;
     logic th2, th1, th0;
 
     int   expected [0:TOTAL-1];
+    int   total    = TOTAL;
     int   failures = 0;
     int   checks   = 0;
     int   first    = -1;
@@ -100,7 +101,56 @@ module correction_tb;
         return sum != direct;
     endfunction
 
+    // One line a conversion: index, input, six digits, flash count, the
+    // model's own code and the model's DOUT, as the model writes them. Lines
+    // that start with # are comments, and the last one gives the count.
+    task automatic load_model(input string path);
+        string line;
+        int    file, found, index, own, model_dout, flash, count;
+        int    digit [1:6];
+        real   vin;
+
+        count = -1;
+        total = 0;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "cannot open %s", path);
+        while ($fgets(line, file)) begin
+            if (line.substr(0, 0) == "#") begin
+                if ($sscanf(line, "# conversions %d", found) == 1)
+                    count = found;
+                continue;
+            end
+            found = $sscanf(line, "%d %f %d %d %d %d %d %d %d %d %d", index, vin,
+                            digit[1], digit[2], digit[3], digit[4], digit[5], digit[6],
+                            flash, own, model_dout);
+            if (found != 11 || index != total || total >= TOTAL)
+                $fatal(1, "%s: line %0d is not a conversion", path, total + 1);
+            for (int k = 1; k <= 6; k++)
+                if (digit[k] < -1 || digit[k] > 1)
+                    $fatal(1, "%s: conversion %0d has digit %0d", path, index, digit[k]);
+            if (flash < 0 || flash > 3 || own < 0 || own > 255)
+                $fatal(1, "%s: conversion %0d has flash %0d code %0d", path, index, flash, own);
+            source.load(index, digit[1], digit[2], digit[3], digit[4], digit[5], digit[6], flash);
+            expected[index] = own;
+            total++;
+        end
+        $fclose(file);
+        if (count != total)
+            $fatal(1, "%s holds %0d conversions of %0d", path, total, count);
+        if (total <= WARMUP + LATENCY)
+            $fatal(1, "%s holds %0d conversions, too few", path, total);
+    endtask
+
     initial begin : fill
+        string path;
+
+        // A record of the real-number model, or the patterns below
+        if ($value$plusargs("decisions=%s", path)) begin
+            load_model(path);
+            disable fill;
+        end
+
         // Conversions before dvalid rises, not checked
         while (loaded < WARMUP) begin
             for (int k = 1; k <= 6; k++)
@@ -179,7 +229,7 @@ module correction_tb;
     // After the rising edge of cycle k, dout must hold conversion k + 1 -
     // LATENCY, and it must still hold it at the next falling edge.
     task automatic check(input int n, input string where);
-        if (n < 0 || n >= TOTAL || dvalid !== 1'b1)
+        if (n < 0 || n >= total || dvalid !== 1'b1)
             return;
         checks++;
         if (first < 0)
@@ -201,9 +251,10 @@ module correction_tb;
         check(source.sampled - LATENCY, "falling edge");
 
     initial begin
-        wait (source.sampled == TOTAL + LATENCY + 1);
+        #2;
+        wait (source.sampled == total + LATENCY + 1);
         // Every conversion after the warm-up must have been checked twice
-        if (first < 0 || first > WARMUP || checks < 2 * (TOTAL - WARMUP)) begin
+        if (first < 0 || first > WARMUP || checks < 2 * (total - WARMUP)) begin
             $display("%0d checks from conversion %0d, too few", checks, first);
             failures++;
         end

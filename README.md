@@ -34,39 +34,41 @@ datasheet is `doc/datasheet.rst`.
 
 ## 2 Results
 
-The table below is `spec/table.md` of the sign-off run `signoff run signoff/adc.toml` that CI made on a clean clone of this landing. Every figure is from the schematic netlists (kind models, no layout yet), at the corners tt, ss_cold, ss_hot and ff_hot, with five mismatch seeds where a row asks for them. Rows that are missed stand in `signoff/pending` with their reasons, and the verdict of that run was SIGNOFF OPEN.
+The table below is `spec/table.md` of the sign-off run `signoff run signoff/adc.toml` that CI made on a clean clone of this release. The stage-1 rows (gain, trim range, OTA gain, loop margins, settling and start-up) are from the extraction of the drawn cell `mdac1_core`, 78 486 um2, with every other block from its schematic, and the converter rows are from that extraction and the schematics together. The SNDR rows are from the real-number model with parameters from block runs of the same netlists at the same corner and seed. Signoff reports any run that holds a schematic leaf as on the schematic. The two missed rows stand in `signoff/pending` after three attempts each, and the verdict of that run was SIGNOFF OPEN. `signoff run signoff/mdac1.toml` on the drawn cell ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 interstage gain error from 2 after trim | at least -0.25, at most 0.25 | -0.10238 | % | ff_hot | -0.10238 | -0.03767 | met on the schematic |
-| Untrimmed stage-1 gain error inside the trim range (margin) | at least 0 |  | % |  |  |  | not measured |
-| Trim range, code 0 to code 31 (at least +-2 %) | at least 4 |  | % |  |  |  | not measured |
-| Trim step, span over 31 codes | at most 0.13 |  | % |  |  |  | not measured |
-| Stage-1 OTA DC gain | at least 66 | 67.246 | dB | ff_hot | 67.246 | 77.264 | met on the schematic |
-| Stage-1 differential loop phase margin, amplify configuration | at least 60 | 73.132 | deg | ff_hot | 73.132 | 90.275 | met on the schematic |
-| Stage-1 residue error 20 ns after a full-scale step | at most 0.1 | 0.28698 | % | ss_hot | 0.04108 | 0.28698 | missed on the schematic |
-| Stage-1 common-mode loop phase margin, amplify configuration | at least 45 | 102.92 | deg | ss_cold | 102.92 | 107.92 | met on the schematic |
-| Stage 2-6 differential loop phase margin, amplify configuration | at least 60 | 73.981 | deg | ff_hot | 73.981 | 96.324 | met on the schematic |
-| Stage 2-6 common-mode loop phase margin, amplify configuration | at least 45 | 103.87 | deg | ss_cold | 103.87 | 111.66 | met on the schematic |
-| Stage-1 residue error in the tenth cycle after power-up | at most 0.1 | 0.00084 | % | ss_cold | 0 | 0.00084 | met on the schematic |
+| Stage-1 interstage gain error from 2 after trim | at least -0.25, at most 0.25 | -0.08982 | % | ss_hot | -0.08982 | -0.04831 | met on the schematic |
+| Untrimmed stage-1 gain error inside the trim range (margin) | at least 0 | 1.6218 | % | ss_hot sample 3 | 1.6218 | 1.9574 | met on the schematic |
+| Trim range, code 0 to code 31 (at least +-2 %) | at least 4 | 4.0071 | % | ff_hot sample 2 | 4.0071 | 4.0259 | met on the schematic |
+| Trim step, span over 31 codes | at most 0.13 | 0.12987 | % | ss_hot sample 1 | 0.12926 | 0.12987 | met on the schematic |
+| Stage-1 OTA DC gain | at least 66 | 69.811 | dB | ss_hot | 69.811 | 76.651 | met |
+| Stage-1 differential loop phase margin, amplify configuration | at least 60 | 61.4 | deg | ff_hot | 61.4 | 76.558 | met on the schematic |
+| Stage-1 residue error 20 ns after a full-scale step | at most 0.1 | 0.013184 | % | ff_hot | 0.0035139 | 0.013184 | met on the schematic |
+| Stage-1 common-mode loop phase margin, amplify configuration | at least 45 | 100.45 | deg | ss_cold | 100.45 | 109.19 | met on the schematic |
+| Stage 2-6 differential loop phase margin, amplify configuration | at least 60 | 73.353 | deg | ff_hot | 73.353 | 94.232 | met on the schematic |
+| Stage 2-6 common-mode loop phase margin, amplify configuration | at least 45 | 103.7 | deg | ss_cold | 103.7 | 111.37 | met on the schematic |
+| Stage-1 residue error in the tenth cycle after power-up | at most 0.1 | 0 | % | tt | 0 | 0 | met on the schematic |
 | Largest code error of a short ramp from power-up, transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Largest code error of a 32-point ramp, transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Model against transistors on every code of the 32-point ramp | at most 1 |  | LSB |  |  |  | not measured |
-| Supply power at 10 MS/s, bench references excluded | at most 2.5 | 1.4722 | mW | tt | 1.4722 | 1.4722 | met on the schematic |
-| SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model | at least 46 |  | dB |  |  |  | not measured |
-| SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model | at least 47 |  | dB |  |  |  | not measured (stretch) |
+| Model against transistors on every code of the 32-point ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Supply power at 10 MS/s, bench references excluded | at most 2.5 | 1.6879 | mW | tt | 1.6879 | 1.6879 | met on the schematic |
+| SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model | at least 46 | 47.539 | dB | tt sample 2 | 47.539 | 48.375 | met on the schematic |
+| SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model | at least 47 | 48.026 | dB | ff_hot | 48.026 | 48.278 | met on the schematic (stretch) |
 | Self-checking and reset benches of the correction logic, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.6478 | ns | tt | 9.6478 | 9.6478 | met |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1115 | ns | tt | 0.1115 | 0.1115 | met |
 | Detailed-route violations of the correction logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| p1 width at 45 % duty, at least 0.45 T - 2 ns (design review R8) | at least 43 | 43.051 | ns | ss_cold | 43.051 | 43.825 | met on the schematic |
-| p2 width at 55 % duty, at least 0.45 T - 2 ns (design review R8) | at least 43 | 43.197 | ns | ss_cold | 43.197 | 43.899 | met on the schematic |
-| Non-overlap from p1 to p2 | at least 1, at most 2 | 1.8762 | ns | ss_cold | 1.1376 | 1.8762 | met on the schematic |
-| p1e falls ahead of p1 | at least 0.3, at most 0.6 | 0.30421 | ns | ff_hot | 0.30421 | 0.58748 | met on the schematic |
-| Comparator latch after its own stage's p1e falls | at least 0.2 | 0.25753 | ns | ff_hot | 0.25753 | 0.4725 | met on the schematic |
+| p1 width at 45 % duty, at least 0.45 T - 2 ns (design review R8) | at least 43 | 43.051 | ns | ss_cold | 43.051 | 43.828 | met on the schematic |
+| p2 width at 55 % duty, at least 0.45 T - 2 ns (design review R8) | at least 43 | 43.195 | ns | ss_cold | 43.195 | 43.901 | met on the schematic |
+| Non-overlap from p1 to p2 | at least 1, at most 2 | 1.8768 | ns | ss_cold | 1.1355 | 1.8768 | met on the schematic |
+| p1e falls ahead of p1 | at least 0.3, at most 0.6 | 0.30422 | ns | ff_hot | 0.30422 | 0.5866 | met on the schematic |
+| Comparator latch after its own stage's p1e falls | at least 0.2 | 0.25755 | ns | ff_hot | 0.25755 | 0.4722 | met on the schematic |
 | Comparator decision at 1 mV overdrive, including its SR latch | at most 1 | 1.177 | ns | ss_cold | 0.36825 | 1.177 | missed on the schematic |
 | Largest voltage across gate, drain and source pairs in the bootstrap | at most 1.32 | 1.6281 | V | ff_hot | 1.4906 | 1.6281 | missed on the schematic |
 | Largest on-resistance of the bootstrapped switch over the input range | at most 100 | 81.19 | ohm | ss_hot | 50.779 | 81.19 | met on the schematic |
+| Largest sub-ADC threshold error at input common modes VCM - 50 mV and VCM + 50 mV (design review R5) | at most 60 | 32.478 | mV | ss_cold | 24.077 | 32.478 | met on the schematic |
+| SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model, typical corner without mismatch | at least 46 | 48.148 | dB | tt | 48.148 | 48.148 | met on the schematic |
 
 ## 3 Tools
 
