@@ -605,7 +605,9 @@ def comparators_deck(env, edges):
                  f"cinp{n} inp{n} 0 0.2p", f"cinn{n} inn{n} 0 0.2p",
                  f"xcomparator{n} vdd 0 inp{n} inn{n} {thp} {thn} vcm {phases_used} out{n} outb{n} ready{n} sampled_comparator",
                  f"cout{n} out{n} 0 10f", f"coutb{n} outb{n} 0 10f", f"cready{n} ready{n} 0 10f"]
-    body += [f".option reltol={COMPARE_RELTOL:g}"]
+    # abstol 1e-9, vntol 1e-4, KLU and trtol 10 took 38 % off the time at tt
+    # seed 1 and read the same fifteen offsets; reltol 2e-3 moved them.
+    body += [f".option reltol={COMPARE_RELTOL:g} abstol=1e-9 vntol=1e-4 klu trtol=10"]
     stop = conversion_start(len(STEPS)) + 1.5 * COMPARE_PERIOD
     control = ["save v(l1) v(l2) " + " ".join(f"v(out{n}) v(ready{n}) v(moved{n})" for n in range(len(COMPARATORS))),
                f"tran 0.5n {stop:.6g} 0 {COMPARE_STEP:g}"]

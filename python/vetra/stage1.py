@@ -17,8 +17,8 @@ READ_BACK = 2e-9
 WARM_UP   = 2               # the memory bench reads no memory past 0.0006 %
 TEST      = {"normal": 0, "minus": 1, "zero": 2, "plus": 3}
 FIXTURE   = ["subadc", "mdac1", "mdac"]
-OPTIONS   = ".option reltol=5e-4 trtol=10 method=gear"
-FALLBACK  = ".option reltol=5e-4 trtol=7 method=gear"
+OPTIONS   = ".option reltol=5e-4 trtol=10 method=gear klu"
+FALLBACK  = ".option reltol=5e-4 trtol=7 method=gear klu"
 
 
 @dataclass
