@@ -435,3 +435,17 @@ The sub-ADC thresholds of the block runs sit about 14 mV inside their
 nominal values at tt, where subadc_threshold reads about 28 mV. The two
 benches differ in input load, input waveform and clock loads, and the cause
 of the gap is not found yet. Both stay far inside the redundancy of 125 mV.
+
+
+1.25 CPU time with the model
+----------------------------
+
+With model_sndr's 24 runs, each running two decks at once, the clean-clone
+CI run took 273.5 CPU minutes on 8 cores, against 160.9 before the model and
+the 200 of the budget. The block runs then ran one deck at a time, so that
+the bench adds no process beyond signoff's own jobs, and the run took 230.9
+CPU minutes, of which model_sndr's runs took 1.1 to 1.8 core-minutes each.
+The comparator deck of the block runs then took abstol 1e-9, vntol 1e-4,
+KLU and trtol 10, which took 38 % off its time at tt with the same fifteen
+offsets, and the stage-1 decks took KLU, which read the same spans at ff_hot
+and ss_cold over five seeds.

@@ -90,7 +90,8 @@ def body(conversions, vcm=0.6, ramp=RAMP, warm_up=WARM_UP, altered_trim=False):
     # spans were up to 0.003 % off, and ss_cold seed 5 stopped on a timestep
     # too small while the supply ramped. Trap at 1e-3 read gains 0.02 % high.
     # trtol 15 stopped the same way at ss_cold seed 3 on the drawn cell, and
-    # trtol 10 reads the same span within 0.0001 % for 10 % more time.
+    # trtol 10 reads the same span within 0.0001 % for 10 % more time. KLU
+    # read the same spans at ff_hot and ss_cold over five seeds.
     lines += [OPTIONS]
     lines += ["xstage vdd 0 vinp vinn clk vrefp vrefn vcm vcmi ibias trim4 trim3 trim2 trim1 trim0 test1 test0",
               "+ o1p o1n d1h d1l stage1_fixture"]
