@@ -200,9 +200,9 @@ schematic leaf as on the schematic.
      - Status
    * - Stage-1 interstage gain error from 2 after trim (s1_gain_trimmed)
      - at least -0.25, at most 0.25
-     - -0.08982
-     - -0.08982
-     - -0.04831
+     - -0.0898
+     - -0.0898
+     - -0.04828
      - %
      - ss_hot
      - extraction, stage 2 schematic
@@ -335,18 +335,18 @@ schematic leaf as on the schematic.
      - met on the schematic
    * - SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model (sndr)
      - at least 46
-     - 47.539
-     - 47.539
-     - 48.375
+     - 47.496
+     - 47.496
+     - 48.381
      - dB
-     - tt sample 2
+     - ff_hot sample 5
      - model
      - met on the schematic
    * - SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model (sndr_20msps)
      - at least 47
      - 48.026
      - 48.026
-     - 48.278
+     - 48.282
      - dB
      - ff_hot
      - model
@@ -494,8 +494,8 @@ The trim procedure on the model's forced-code readings chose word 17 at
 every corner and seed but at ss_hot and ff_hot, where seeds chose 17 or 18.
 mdac1_trim chose word 17 on the transistors at every corner. With the word
 held at the corner's own supply and temperature, the model's SNDR for a
--1 dBFS sine near Nyquist lies between 47.54 and 48.38 dB at
-10 MS/s over the 20 runs, and between 47.55 and 48.37 dB at
+-1 dBFS sine near Nyquist lies between 47.50 and 48.38 dB at
+10 MS/s over the 20 runs, and between 47.54 and 48.36 dB at
 20 MS/s, where the stretch row at the four corners without mismatch reads
 48.03 to 48.28 dB. An ideal 8-bit model gives 48.75 dB on the same record. The plots
 below are doc/sndr_corners.png, doc/spectrum.png and doc/trim_gain.png,

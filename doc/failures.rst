@@ -449,3 +449,7 @@ The comparator deck of the block runs then took abstol 1e-9, vntol 1e-4,
 KLU and trtol 10, which took 38 % off its time at tt with the same fifteen
 offsets, and the stage-1 decks took KLU, which read the same spans at ff_hot
 and ss_cold over five seeds.
+The clean-clone run with both changes took 216.2 CPU minutes, still 16 over
+the budget, and stays so in this release. The next levers are the comparator
+deck's six decisions and its start from an operating point, and the
+mdac1_range decks, which take a quarter of the CPU time.

@@ -38,7 +38,7 @@ The table below is `spec/table.md` of the sign-off run `signoff run signoff/adc.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Stage-1 interstage gain error from 2 after trim | at least -0.25, at most 0.25 | -0.08982 | % | ss_hot | -0.08982 | -0.04831 | met on the schematic |
+| Stage-1 interstage gain error from 2 after trim | at least -0.25, at most 0.25 | -0.0898 | % | ss_hot | -0.0898 | -0.04828 | met on the schematic |
 | Untrimmed stage-1 gain error inside the trim range (margin) | at least 0 | 1.6218 | % | ss_hot sample 3 | 1.6218 | 1.9574 | met on the schematic |
 | Trim range, code 0 to code 31 (at least +-2 %) | at least 4 | 4.0071 | % | ff_hot sample 2 | 4.0071 | 4.0259 | met on the schematic |
 | Trim step, span over 31 codes | at most 0.13 | 0.12987 | % | ss_hot sample 1 | 0.12926 | 0.12987 | met on the schematic |
@@ -53,8 +53,8 @@ The table below is `spec/table.md` of the sign-off run `signoff run signoff/adc.
 | Largest code error of a 32-point ramp, transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Model against transistors on every code of the 32-point ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Supply power at 10 MS/s, bench references excluded | at most 2.5 | 1.6879 | mW | tt | 1.6879 | 1.6879 | met on the schematic |
-| SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model | at least 46 | 47.539 | dB | tt sample 2 | 47.539 | 48.375 | met on the schematic |
-| SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model | at least 47 | 48.026 | dB | ff_hot | 48.026 | 48.278 | met on the schematic (stretch) |
+| SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model | at least 46 | 47.496 | dB | ff_hot sample 5 | 47.496 | 48.381 | met on the schematic |
+| SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model | at least 47 | 48.026 | dB | ff_hot | 48.026 | 48.282 | met on the schematic (stretch) |
 | Self-checking and reset benches of the correction logic, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 9.6478 | ns | tt | 9.6478 | 9.6478 | met |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1115 | ns | tt | 0.1115 | 0.1115 | met |
@@ -124,23 +124,25 @@ rendered by `tools/layout_png.py`.
 
 ## 5 Bench minutes
 
-The minutes of every bench in the same run are listed below, from `tools/bench_minutes.py`. The runs share 8 cores, so each took longer than it would alone. adc_run needs about 27 clock cycles from power-up and runs past the 15 minutes planned for one run. The whole of `.ci/run` took 30 minutes on 8 cores.
+The minutes of every bench in the same run are listed below, from `tools/bench_minutes.py`. They are wall minutes, and the runs share 8 cores, so each took longer than it would alone. The whole of `.ci/run` took 30 minutes of wall time and 216.2 CPU minutes, which is over the 200 core-minutes of the CPU budget (vetra-mdac design failures, section 1.25). model_sndr's 24 runs took 1.1 to 1.8 core-minutes each.
 
 ```
 Bench               Runs  Longest    Total
-adc_ramp               1     11.8     11.8
-adc_run                4     19.1     74.7
-bootstrap_stress       4      0.4      1.5
-clockgen_phases        4      2.1      8.2
-comparator_decide      4      0.1      0.4
-logic_flow             1      2.1      2.1
+adc_ramp               1     14.0     14.0
+adc_run                4     12.0     46.7
+bootstrap_stress       4      0.3      1.0
+clockgen_phases        4      0.5      1.8
+comparator_decide      4      0.1      0.3
+logic_flow             1      1.5      1.5
 logic_sim              1      0.0      0.0
-mdac1_loop             4      0.5      1.7
-mdac1_range           20      4.1     48.0
-mdac1_settle           4      2.1      8.2
-mdac1_startup          4      2.9     11.0
-mdac1_trim             4      6.1     21.0
-mdac_loop              4      0.3      1.0
-ota1_ac                4      0.1      0.4
-All                   63     19.1    189.9
+mdac1_loop             4      1.3      3.9
+mdac1_range           20      3.2     54.6
+mdac1_settle           4      2.0      7.5
+mdac1_startup          4      2.7     10.3
+mdac1_trim             4      5.5     20.6
+mdac_loop              4      0.3      1.1
+model_sndr            24      1.9     35.8
+ota1_ac                4      0.5      1.6
+subadc_threshold       4      1.9      7.5
+All                   91     14.0    208.2
 ```
