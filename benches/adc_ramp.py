@@ -67,11 +67,7 @@ def main():
 
     # Model on the same inputs
     (folder / "blocks").mkdir(exist_ok=True)
-    corner, _, _, seconds = blocks.block_parameters(dict(env, dir=str(folder / "blocks")))
-    params = folder / "model.params"
-    model.write_params(corner, params)
-    for name, cpu in seconds.items():
-        print(f"block run {name}: {cpu / 60:.2f} core-minutes")
+    params, _ = blocks.parameter_files(dict(env, dir=str(folder / "blocks")), folder / "blocks")
     levels = [level for level, _, _ in results]
     found = model.run(params, levels, folder / "model", trim=16)
     print("input_mv  transistors  model")

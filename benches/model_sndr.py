@@ -43,18 +43,7 @@ def main():
     # --------------------------------------------------------------------------
     # Block runs
     # --------------------------------------------------------------------------
-    corner, trim_condition, notes, seconds = blocks.block_parameters(env)
-    model.write_params(corner, folder / "model.params")
-    model.write_params(trim_condition, folder / "model_trim.params")
-    for key, value in corner.items():
-        print(f"{key} = {value:.6g}")
-    for key in blocks.STAGE1_KEYS:
-        print(f"trim_{key} = {trim_condition[key]:.6g}")
-    for name, cpu in seconds.items():
-        print(f"block run {name}: {cpu / 60:.2f} core-minutes")
-    for name, text in notes.items():
-        if text:
-            print(f"{name}: {text}")
+    params, trim_params = blocks.parameter_files(env, folder)
 
     # --------------------------------------------------------------------------
     # Trim on the model's codes at the trim condition
@@ -64,7 +53,7 @@ def main():
 
     def read_codes(word, test):
         place = folder / "trim" / f"word{word:02d}_{test}"
-        found = model.run(folder / "model_trim.params", levels, place, trim=word, test=test, seed=noise_seed)
+        found = model.run(trim_params, levels, place, trim=word, test=test, seed=noise_seed)
         return [conversion.dout for conversion in found]
 
     search = trim.choose(read_codes)
@@ -82,7 +71,7 @@ def main():
     inputs = spectrum.coherent_inputs(COUNT, cycles)
     figures = {}
     for rate, name in ((10, "sndr_db"), (20, "sndr_20m_db")):
-        found = model.run(folder / "model.params", inputs, folder / f"sine{rate}", trim=search.word, rate=rate,
+        found = model.run(params, inputs, folder / f"sine{rate}", trim=search.word, rate=rate,
                           seed=noise_seed)
         figures[name] = spectrum.sndr_db([conversion.dout for conversion in found], cycles)
     print(f"sine: {COUNT} conversions, {cycles} cycles, -1 dBFS, seed {noise_seed}")

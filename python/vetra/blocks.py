@@ -825,3 +825,26 @@ def block_parameters(env, workers=WORKERS):
     trim = {**corner, **trim1}
     notes = {"stage1_corner": corner1_notes, "stage1_trim": trim1_notes, "backend": back_notes, "comparators": comparator_notes}
     return corner, trim, notes, seconds
+
+
+def parameter_files(env, folder):
+    """Run the block runs, write model.params and model_trim.params into the
+    folder, and print every parameter, the notes and the CPU of each deck.
+    Returns the paths of the two files."""
+    from . import model
+    corner, trim, notes, seconds = block_parameters(env)
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    paths = (Path(folder) / "model.params", Path(folder) / "model_trim.params")
+    model.write_params(corner, paths[0], f"corner {env['corner']}, seed {seed}")
+    model.write_params(trim, paths[1], f"trim condition of corner {env['corner']}, seed {seed}")
+    for key in model.KEYS:
+        print(f"{key} = {corner[key]:.9g}")
+    for key in STAGE1_KEYS:
+        print(f"trim_{key} = {trim[key]:.9g}")
+    for group, values in notes.items():
+        for name, value in values.items():
+            print(f"{group}: {name} {value}")
+    for name, cpu in seconds.items():
+        print(f"block run {name}: {cpu / 60:.2f} core-minutes")
+    return paths
+
