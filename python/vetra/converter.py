@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from . import bench, codes, spicedata
 
 FIRST_EDGE = 2e-9
-PRINT_STEP = 0.2e-9          # also the largest time step
+PRINT_STEP = 1e-9            # also the largest time step
 OUTPUTS    = [f"dout{bit}" for bit in range(7, -1, -1)] + ["dvalid"]
 
 
@@ -79,10 +79,11 @@ def deck(env, plan, latency, title):
     # The whole converter gives the same codes at reltol 3e-3 as at 1e-3 and
     # runs 1.45 times faster, so its decks loosen the tolerances. ngspice cuts
     # trtol to 1 for the whole circuit once an XSPICE device is present, and
-    # xtrtol gives it back. With trap, or with a largest step of 0.5 or 1 ns,
-    # that stopped on a timestep too small in the supply ramp at tt or
-    # ss_cold. Gear with the print step as the largest step ran at both, and
-    # KLU took 10 to 20 % off.
+    # xtrtol gives it back. With trap, or with gear and a largest step of 0.5
+    # or 1 ns before KLU, that stopped on a timestep too small in the supply
+    # ramp at tt or ss_cold. With KLU a largest step of 1 ns ran adc_run at
+    # all four corners with the same codes as 0.2 ns, in 30 % less time, and
+    # 2 ns stopped in the ramp at 25 ns.
     body += [".option reltol=3e-3 abstol=1e-9 vntol=1e-4 method=gear xtrtol=7 klu"]
     control = ["save " + " ".join(f"v({name})" for name in OUTPUTS) + " i(vsupply)",
                f"tran {PRINT_STEP:.6g} {last + 2e-9:.6g}" + " uic" * bool(plan.ramp),
