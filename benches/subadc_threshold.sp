@@ -2,11 +2,12 @@ subadc_threshold: sub-ADC thresholds at input common modes of VCM - 50 mV and VC
 * ==============================================================================
 * subadc_threshold.sp    Sub-ADC thresholds at both input common modes
 * ==============================================================================
-* Two stage-1 sub-ADCs run on the clock generator's phases and share the
-* ladder's taps. The input of one ramps slowly through the high threshold, the
-* input of the other through the low one, 8 mV a conversion over +-64 mV, in
-* two windows: VCM - 50 mV, then VCM + 50 mV. Each threshold is the midpoint
-* of the last input sampled on one side and the first sampled on the other.
+* Four stage-1 sub-ADCs run on the clock generator's phases and share the
+* ladder's taps, one for each threshold at each input common mode. Each input
+* starts at its nominal threshold and follows a successive approximation: after
+* every decision it moves towards the threshold by the next of six steps, 64 mV
+* down to 2 mV, so it ends within 2 mV of the threshold over +-126 mV. The
+* threshold is the input's last position. Two conversions warm up first.
 
 .include ../spice/gates.spice
 .include ../spice/subadc.spice
@@ -14,16 +15,9 @@ subadc_threshold: sub-ADC thresholds at input common modes of VCM - 50 mV and VC
 .param vsup   = {vdd}
 .param period = 100n
 .param first  = 2n
-.param window = {17*period}
-.param ramp   = {16*period}
-.param slope  = {8m/period}
-.param side   = 64m
 .param ideal  = 125m
 .param cmlow  = {vcm - 50m}
 .param cmhigh = {vcm + 50m}
-.param high0  = {ideal - side}
-.param low0   = {-ideal - side}
-.param rise   = {slope*ramp}
 
 * ------------------------------------------------------------------------------
 * Supply, references and clock
@@ -48,76 +42,94 @@ xclock   vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb l1 l2 clockgen
 xladder  0 vrefp vrefn t2 t3 t4 t5 t6 ladder
 
 * ------------------------------------------------------------------------------
-* Inputs, each window held one conversion before it ramps
+* Steps of the approximation
 * ------------------------------------------------------------------------------
-.subckt ramp_input inp inn common=0 start=0 rise=0 window=0 period=0 first=0 cmlow=0 cmhigh=0
-vinp_src inp_board 0 pwl(
-+ 0                             {cmlow  + start/2}
-+ {first + period}              {cmlow  + start/2}  {first + window}   {cmlow  + (start + rise)/2}
-+ {first + window + 0.2n}       {cmhigh + start/2}
-+ {first + window + period}     {cmhigh + start/2}  {first + 2*window} {cmhigh + (start + rise)/2})
-vinn_src inn_board 0 pwl(
-+ 0                             {cmlow  - start/2}
-+ {first + period}              {cmlow  - start/2}  {first + window}   {cmlow  - (start + rise)/2}
-+ {first + window + 0.2n}       {cmhigh - start/2}
-+ {first + window + period}     {cmhigh - start/2}  {first + 2*window} {cmhigh - (start + rise)/2})
+* A conversion samples when CLK falls, 50 ns into its period, and its SR
+* latch holds the decision until the next one. The input moves in a 30 ns
+* window from 60 ns, by a step that changes 10 ns into each period.
+.param window = 30n
+vwindow  window 0 pulse(0 1 {first + 60n} 100p 100p {window - 100p} {period})
+vsize    size 0 pwl(0 0
++ {first + 2*period + 10n} 0      {first + 2*period + 10.1n} {64m/window}
++ {first + 3*period + 10n} {64m/window} {first + 3*period + 10.1n} {32m/window}
++ {first + 4*period + 10n} {32m/window} {first + 4*period + 10.1n} {16m/window}
++ {first + 5*period + 10n} {16m/window} {first + 5*period + 10.1n} {8m/window}
++ {first + 6*period + 10n} {8m/window}  {first + 6*period + 10.1n} {4m/window}
++ {first + 7*period + 10n} {4m/window}  {first + 7*period + 10.1n} {2m/window})
+
+* ------------------------------------------------------------------------------
+* Inputs that follow their decisions
+* ------------------------------------------------------------------------------
+* sense is +1 where a high decision means the input lies above the threshold
+* and -1 where it means below.
+.subckt search_input inp inn moved decision window size common=0 centre=0 sense=1 half=0.6
+bmove    0 moved i = v(window) * v(size) * (v(decision) > {half} ? -1 : 1) * {sense}
+cmoved   moved 0 1
+binp     inp_board 0 v = {common} + ({centre} + v(moved)) / 2
+binn     inn_board 0 v = {common} - ({centre} + v(moved)) / 2
 rinp     inp_board inp 100
 rinn     inn_board inn 100
 * stage-1 sampling network seen from the input, 0.44 pF a side
 xcsp     inp 0 cap_cmim w=17u l=17u
 xcsn     inn 0 cap_cmim w=17u l=17u
-.ends ramp_input
+.ends search_input
 
-xinhigh  vinph vinnh ramp_input start={high0} rise={rise} window={window} period={period}
-+ first={first} cmlow={cmlow} cmhigh={cmhigh}
-xinlow   vinpl vinnl ramp_input start={low0} rise={rise} window={window} period={period}
-+ first={first} cmlow={cmlow} cmhigh={cmhigh}
+xinhl    vinphl vinnhl movedhl hihl window size search_input common={cmlow}  centre={ideal}  sense=1  half={vsup/2}
+xinll    vinpll vinnll movedll loll window size search_input common={cmlow}  centre={-ideal} sense=-1 half={vsup/2}
+xinhh    vinphh vinnhh movedhh hihh window size search_input common={cmhigh} centre={ideal}  sense=1  half={vsup/2}
+xinlh    vinplh vinnlh movedlh lolh window size search_input common={cmhigh} centre={-ideal} sense=-1 half={vsup/2}
 
 * ------------------------------------------------------------------------------
 * Devices under test, loaded by the decoder's gates and wiring
 * ------------------------------------------------------------------------------
-xduthigh vdd 0 vinph vinnh vcm t3 t5 p1e p1eb p2 p2b l1 hih loh rdyh subadc
-xdutlow  vdd 0 vinpl vinnl vcm t3 t5 p1e p1eb p2 p2b l1 hil lol rdyl subadc
-xchih    hih  0 cparasitic c=10f
-xcloh    loh  0 cparasitic c=10f
-xcrdyh   rdyh 0 cparasitic c=10f
-xchil    hil  0 cparasitic c=10f
-xclol    lol  0 cparasitic c=10f
-xcrdyl   rdyl 0 cparasitic c=10f
+xduthl   vdd 0 vinphl vinnhl vcm t3 t5 p1e p1eb p2 p2b l1 hihl lohl rdyhl subadc
+xdutll   vdd 0 vinpll vinnll vcm t3 t5 p1e p1eb p2 p2b l1 hill loll rdyll subadc
+xduthh   vdd 0 vinphh vinnhh vcm t3 t5 p1e p1eb p2 p2b l1 hihh lohh rdyhh subadc
+xdutlh   vdd 0 vinplh vinnlh vcm t3 t5 p1e p1eb p2 p2b l1 hilh lolh rdylh subadc
+xchihl   hihl 0 cparasitic c=10f
+xclohl   lohl 0 cparasitic c=10f
+xcrdyhl  rdyhl 0 cparasitic c=10f
+xchill   hill 0 cparasitic c=10f
+xcloll   loll 0 cparasitic c=10f
+xcrdyll  rdyll 0 cparasitic c=10f
+xchihh   hihh 0 cparasitic c=10f
+xclohh   lohh 0 cparasitic c=10f
+xcrdyhh  rdyhh 0 cparasitic c=10f
+xchilh   hilh 0 cparasitic c=10f
+xclolh   lolh 0 cparasitic c=10f
+xcrdylh  rdylh 0 cparasitic c=10f
 
 .option reltol=1e-3
 
 .control
 set num_threads=1
-save v(vdd) v(vinph) v(vinnh) v(vinpl) v(vinnl) v(hih) v(lol)
-tran 0.5n 3.402u 0 1n uic
-let half = v(vdd)[length(v(vdd)) - 1] / 2
-let high_in = v(vinph) - v(vinnh)
-let low_in = v(vinpl) - v(vinnl)
+save v(vdd) v(clk) v(l1) v(hihl) v(loll) v(hihh) v(lolh) v(movedhl) v(movedll) v(movedhh) v(movedlh)
+tran 0.5n 800n 0 1n uic
 
-* each decision flips once in its window, after the held conversion
-let w = 0
-while w < 2
-  let start = 2n + w * 1.7u + 150n
-  meas tran flip_high when v(hih)=$&half rise=1 td=$&start
-  meas tran flip_low when v(lol)=$&half fall=1 td=$&start
-  let sampled_high = 2n + floor((flip_high - 52n) / 100n) * 100n + 51n
-  let sampled_low = 2n + floor((flip_low - 52n) / 100n) * 100n + 51n
-  let before_high = sampled_high - 100n
-  let before_low = sampled_low - 100n
-  meas tran high_after find high_in at=$&sampled_high
-  meas tran high_before find high_in at=$&before_high
-  meas tran low_after find low_in at=$&sampled_low
-  meas tran low_before find low_in at=$&before_low
-  if w = 0
-    let thr_high_low_cm_mv = 500 * (high_after + high_before)
-    let thr_low_low_cm_mv = 500 * (low_after + low_before)
-  else
-    let thr_high_high_cm_mv = 500 * (high_after + high_before)
-    let thr_low_high_cm_mv = 500 * (low_after + low_before)
-  end
-  let w = w + 1
+* each decision at VCM - 50 mV and the input it was made on
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let n = 0
+while n < 8
+  let sampled = 2n + n * 100n + 50n
+  let held = sampled + 9n
+  meas tran latch_at when v(l1)=$&half rise=1 td=$&sampled
+  meas tran high_held find v(hihl) at=$&held
+  meas tran low_held find v(loll) at=$&held
+  meas tran high_input find v(movedhl) at=$&sampled
+  meas tran low_input find v(movedll) at=$&sampled
+  let high_bit = high_held gt half
+  let low_bit = low_held gt half
+  let latch_ns = (latch_at - sampled) * 1e9
+  let high_mv = 1000 * (0.125 + high_input)
+  let low_mv = 1000 * (-0.125 + low_input)
+  echo "conversion $&n: l1 rises $&latch_ns ns after CLK falls, hi at $&high_mv mV reads $&high_bit, lo at $&low_mv mV reads $&low_bit"
+  let n = n + 1
 end
+
+let thr_high_low_cm_mv = 1000 * (0.125 + v(movedhl)[length(time) - 1])
+let thr_low_low_cm_mv = 1000 * (-0.125 + v(movedll)[length(time) - 1])
+let thr_high_high_cm_mv = 1000 * (0.125 + v(movedhh)[length(time) - 1])
+let thr_low_high_cm_mv = 1000 * (-0.125 + v(movedlh)[length(time) - 1])
 let errors = vector(4)
 let errors[0] = abs(thr_high_low_cm_mv - 125)
 let errors[1] = abs(thr_low_low_cm_mv + 125)
