@@ -326,9 +326,9 @@ schematic leaf as on the schematic.
      - met on the schematic
    * - Supply power at 10 MS/s, bench references excluded (supply_power)
      - at most 2.5
-     - 1.6879
-     - 1.6879
-     - 1.6879
+     - 1.6829
+     - 1.6829
+     - 1.6829
      - mW
      - tt
      - extraction of stage 1, schematics
@@ -461,9 +461,9 @@ schematic leaf as on the schematic.
      - met on the schematic
    * - Largest sub-ADC threshold error at input common modes VCM - 50 mV and VCM + 50 mV (design review R5) (subadc_threshold)
      - at most 60
-     - 32.478
-     - 24.077
-     - 32.478
+     - 29.998
+     - 22
+     - 29.998
      - mV
      - ss_cold
      - schematic
@@ -545,16 +545,16 @@ Icarus.
      - 0.608
      - ota1_ac at tt, 1.2 V times its supply current
    * - Stages 2 to 6, sub-ADCs, flash, clock generator, bias and switches
-     - 1.040
+     - 1.035
      - adc_ramp at tt less the stage-1 amplifier
    * - Analog in all
-     - 1.648
+     - 1.643
      - adc_ramp at tt
    * - Correction logic
      - 0.040
      - logic_flow, typical corner, 10 MHz
    * - Total
-     - 1.688
+     - 1.683
      - adc_ramp at tt (power_mw)
 
 4.5 Stage 1 drawn
@@ -797,15 +797,14 @@ their rows, as they do at the corners, and stand in the pending list.
      - 87.95
      - 48.77
    * - subadc_threshold (mV)
-     - 32.48
-     - 32.08
-     - 24.08
-     - 32.08
-     - 32.08
-     - 32.08
-     - 24.3
-     - 24.08
-
+     - 30
+     - 34
+     - 22
+     - 30
+     - 34
+     - 30
+     - 22
+     - 26
 
 5. Limits of this release
 =========================

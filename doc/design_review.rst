@@ -233,8 +233,9 @@ gives each finding, its fix and the test or run that covers it.
        15 minutes.
      - blocks landing on a 2-core CI
      - The budget of the plan's section 7, met by simulation speed first.
-       With the model's block runs the clean-clone CI run took 216.2 CPU
-       minutes, still over the budget (design failures, section 1.25).
+       With the model's block runs and the converter decks at a largest
+       step of 1 ns, the clean-clone CI run took 134.7 CPU minutes (design
+       failures, section 1.25).
      - .ci/run prints CPU minutes
    * - R13
      - A plain NMOS reset is about 10 kohm at ss_cold near VCM, so the

@@ -52,7 +52,7 @@ The table below is `spec/table.md` of the sign-off run `signoff run signoff/adc.
 | Largest code error of a short ramp from power-up, transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Largest code error of a 32-point ramp, transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Model against transistors on every code of the 32-point ramp | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Supply power at 10 MS/s, bench references excluded | at most 2.5 | 1.6879 | mW | tt | 1.6879 | 1.6879 | met on the schematic |
+| Supply power at 10 MS/s, bench references excluded | at most 2.5 | 1.6829 | mW | tt | 1.6829 | 1.6829 | met on the schematic |
 | SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model | at least 46 | 47.496 | dB | ff_hot sample 5 | 47.496 | 48.381 | met on the schematic |
 | SNDR, -1 dBFS sine near Nyquist, 20 MS/s, after trim, model | at least 47 | 48.026 | dB | ff_hot | 48.026 | 48.282 | met on the schematic (stretch) |
 | Self-checking and reset benches of the correction logic, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -67,7 +67,7 @@ The table below is `spec/table.md` of the sign-off run `signoff run signoff/adc.
 | Comparator decision at 1 mV overdrive, including its SR latch | at most 1 | 1.177 | ns | ss_cold | 0.36825 | 1.177 | missed on the schematic |
 | Largest voltage across gate, drain and source pairs in the bootstrap | at most 1.32 | 1.6281 | V | ff_hot | 1.4906 | 1.6281 | missed on the schematic |
 | Largest on-resistance of the bootstrapped switch over the input range | at most 100 | 81.19 | ohm | ss_hot | 50.779 | 81.19 | met on the schematic |
-| Largest sub-ADC threshold error at input common modes VCM - 50 mV and VCM + 50 mV (design review R5) | at most 60 | 32.478 | mV | ss_cold | 24.077 | 32.478 | met on the schematic |
+| Largest sub-ADC threshold error at input common modes VCM - 50 mV and VCM + 50 mV (design review R5) | at most 60 | 29.998 | mV | ss_cold | 22 | 29.998 | met on the schematic |
 | SNDR, -1 dBFS sine near Nyquist, 10 MS/s, after trim, model, typical corner without mismatch | at least 46 | 48.148 | dB | tt | 48.148 | 48.148 | met on the schematic |
 
 ## 3 Tools
@@ -124,25 +124,25 @@ rendered by `tools/layout_png.py`.
 
 ## 5 Bench minutes
 
-The minutes of every bench in the same run are listed below, from `tools/bench_minutes.py`. They are wall minutes, and the runs share 8 cores, so each took longer than it would alone. The whole of `.ci/run` took 30 minutes of wall time and 216.2 CPU minutes, which is over the 200 core-minutes of the CPU budget (vetra-mdac design failures, section 1.25). model_sndr's 24 runs took 1.1 to 1.8 core-minutes each.
+The minutes of every bench in the same run are listed below, from `tools/bench_minutes.py`. They are wall minutes, and the runs share 8 cores, so each took longer than it would alone. The whole of `.ci/run` took 19 minutes of wall time and 134.7 CPU minutes, within the 200 core-minutes of the CPU budget. model_sndr's 24 runs took 0.88 to 1.39 core-minutes each. Benches that did not change since the previous release also took less time than in its run, so part of the drop is the machine's load (vetra-mdac design failures, section 1.25).
 
 ```
 Bench               Runs  Longest    Total
-adc_ramp               1     14.0     14.0
-adc_run                4     12.0     46.7
-bootstrap_stress       4      0.3      1.0
-clockgen_phases        4      0.5      1.8
-comparator_decide      4      0.1      0.3
-logic_flow             1      1.5      1.5
+adc_ramp               1      7.7      7.7
+adc_run                4      6.4     24.1
+bootstrap_stress       4      0.2      0.8
+clockgen_phases        4      0.4      1.4
+comparator_decide      4      0.1      0.2
+logic_flow             1      1.0      1.0
 logic_sim              1      0.0      0.0
-mdac1_loop             4      1.3      3.9
-mdac1_range           20      3.2     54.6
-mdac1_settle           4      2.0      7.5
-mdac1_startup          4      2.7     10.3
-mdac1_trim             4      5.5     20.6
-mdac_loop              4      0.3      1.1
-model_sndr            24      1.9     35.8
-ota1_ac                4      0.5      1.6
-subadc_threshold       4      1.9      7.5
-All                   91     14.0    208.2
+mdac1_loop             4      0.9      2.7
+mdac1_range           20      1.8     33.7
+mdac1_settle           4      1.3      5.1
+mdac1_startup          4      1.8      7.0
+mdac1_trim             4      3.0     11.5
+mdac_loop              4      0.2      0.8
+model_sndr            24      1.5     29.2
+ota1_ac                4      0.4      1.2
+subadc_threshold       4      0.7      2.7
+All                   91      7.7    129.1
 ```
