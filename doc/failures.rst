@@ -453,8 +453,8 @@ The clean-clone run with both changes took 216.2 CPU minutes, still 16 over
 the budget.
 
 The converter decks then took a largest step of 1 ns in place of 0.2 ns,
-which KLU allows. adc_run at tt took 444 s of CPU in place of 634 s and read
-the same codes, all four corners read their ideal codes, and a step of 2 ns
+which KLU allows. adc_run at tt, run by signoff sim, took 444 s of CPU in
+place of 634 s and read the same codes, all four corners read their ideal codes, and a step of 2 ns
 stopped in the supply ramp. subadc_threshold now finds each threshold by a
 successive approximation of six steps on four sub-ADCs at once, which takes
 0.8 us of simulated time in place of a 3.4 us ramp, and resolves a
@@ -462,12 +462,14 @@ threshold within 2 mV in place of 4 mV. Its longest run in CI took 0.7
 minutes in place of 1.9.
 
 The stage-1 decks did not get faster. Their steps crowd at the clock edges,
-about 165 accepted steps at each, and a quarter of all steps are rejected. A
-largest step of 5 ns, or abstol 1e-9 with vntol 1e-4, took 95 to 100 % of
-the time, and chgtol 1e-13 stopped on a timestep too small. mdac1_range
-without its two warm-up conversions read a span of 3.77 % at ss_cold against
-4.02 % with them. A largest step of 0.5 ns in mdac1_settle moved its figure
-at ff_hot from 0.0132 to 0.0184 % and was not taken.
+about 165 accepted steps at each, and a quarter of all steps are rejected.
+On mdac1_range's deck at tt without mismatch, run by hand, a largest step of
+5 ns, or abstol 1e-9 with vntol 1e-4, took 95 to 100 % of the time, and
+chgtol 1e-13 stopped on a timestep too small. mdac1_range without its two
+warm-up conversions, by signoff sim without mismatch, read a span of 3.77 %
+at ss_cold against 4.02 % with them. A largest step of 0.5 ns in
+mdac1_settle, by signoff sim without mismatch, moved its figure at ff_hot
+from 0.0132 to 0.0184 % and was not taken.
 
 The clean-clone run with these changes took 134.7 CPU minutes in 19 minutes
 of wall time. The benches that were not changed also took 0.56 to 0.82 times

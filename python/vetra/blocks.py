@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench
+from . import bench, model
 
 # ------------------------------------------------------------------------------
 # Parameter file
@@ -831,7 +831,6 @@ def parameter_files(env, folder):
     """Run the block runs, write model.params and model_trim.params into the
     folder, and print every parameter, the notes and the CPU of each deck.
     Returns the paths of the two files."""
-    from . import model
     corner, trim, notes, seconds = block_parameters(env)
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     paths = (Path(folder) / "model.params", Path(folder) / "model_trim.params")
@@ -847,4 +846,3 @@ def parameter_files(env, folder):
     for name, cpu in seconds.items():
         print(f"block run {name}: {cpu / 60:.2f} core-minutes")
     return paths
-
