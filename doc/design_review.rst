@@ -234,8 +234,8 @@ gives each finding, its fix and the test or run that covers it.
      - blocks landing on a 2-core CI
      - The budget of the plan's section 7, met by simulation speed first.
        With the model's block runs and the converter decks at a largest
-       step of 1 ns, the clean-clone CI run took 134.7 CPU minutes (design
-       failures, section 1.25).
+       step of 1 ns, two clean-clone CI runs took 134.7 and 161.5 CPU
+       minutes (design failures, section 1.25).
      - .ci/run prints CPU minutes
    * - R13
      - A plain NMOS reset is about 10 kohm at ss_cold near VCM, so the

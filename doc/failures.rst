@@ -475,4 +475,6 @@ The clean-clone run with these changes took 134.7 CPU minutes in 19 minutes
 of wall time. The benches that were not changed also took 0.56 to 0.82 times
 their minutes of the run before, 0.68 times in all, so much of the drop is
 the machine's load. At the load of the run before, the changed benches would
-have saved about 22 core-minutes, which leaves about 194.
+have saved about 22 core-minutes, which leaves about 194. A second
+clean-clone run, after a change that moved no figure, took 161.5 CPU
+minutes in 22 minutes, with every row as before.

@@ -124,25 +124,25 @@ rendered by `tools/layout_png.py`.
 
 ## 5 Bench minutes
 
-The minutes of every bench in the same run are listed below, from `tools/bench_minutes.py`. They are wall minutes, and the runs share 8 cores, so each took longer than it would alone. The whole of `.ci/run` took 19 minutes of wall time and 134.7 CPU minutes, within the 200 core-minutes of the CPU budget. model_sndr's 24 runs took 0.88 to 1.39 core-minutes each. Benches that did not change since the previous release also took less time than in its run, so part of the drop is the machine's load (vetra-mdac design failures, section 1.25).
+The minutes of every bench in the same run are listed below, from `tools/bench_minutes.py`. They are wall minutes, and the runs share 8 cores, so each took longer than it would alone. The whole of `.ci/run` took 22 minutes of wall time and 161.5 CPU minutes, within the 200 core-minutes of the CPU budget. model_sndr's 24 runs took 1.09 to 1.79 core-minutes each. An earlier clean-clone run of the same benches, before a change that moved no figure, took 134.7 CPU minutes, so this machine's load moves the figure by about a fifth (vetra-mdac design failures, section 1.25).
 
 ```
 Bench               Runs  Longest    Total
-adc_ramp               1      7.7      7.7
-adc_run                4      6.4     24.1
-bootstrap_stress       4      0.2      0.8
-clockgen_phases        4      0.4      1.4
-comparator_decide      4      0.1      0.2
-logic_flow             1      1.0      1.0
+adc_ramp               1      9.3      9.3
+adc_run                4      7.5     28.6
+bootstrap_stress       4      0.2      0.9
+clockgen_phases        4      0.5      1.7
+comparator_decide      4      0.1      0.3
+logic_flow             1      1.1      1.1
 logic_sim              1      0.0      0.0
-mdac1_loop             4      0.9      2.7
-mdac1_range           20      1.8     33.7
-mdac1_settle           4      1.3      5.1
-mdac1_startup          4      1.8      7.0
-mdac1_trim             4      3.0     11.5
-mdac_loop              4      0.2      0.8
-model_sndr            24      1.5     29.2
-ota1_ac                4      0.4      1.2
-subadc_threshold       4      0.7      2.7
-All                   91      7.7    129.1
+mdac1_loop             4      1.0      3.1
+mdac1_range           20      2.1     39.6
+mdac1_settle           4      1.6      6.2
+mdac1_startup          4      2.4      8.9
+mdac1_trim             4      3.4     13.1
+mdac_loop              4      0.2      0.9
+model_sndr            24      1.9     35.6
+ota1_ac                4      0.4      1.4
+subadc_threshold       4      0.9      3.4
+All                   91      9.3    154.1
 ```
